@@ -1,0 +1,210 @@
+Kilrow shortest read, one write and one read of each value
+.include $ROOT/spice/kr_array.spice
+.include $ROOT/spice/kr_sense_slice.spice
+.include $ROOT/spice/kr_macro.spice
+.include $ROOT/build/logic/kr_logic.spice
+.csparam vddc={vdd}
+.csparam vdd5c={vdd5}
+
+* SUPPLIES
+* Each block group has its own source so the read energy can be split.
+varray vdd_array 0 {vdd}
+vperiphery vdd_periphery 0 {vdd}
+vsense vdd_sense 0 {vdd}
+vlogic vdd_logic 0 {vdd}
+vvdd5 vdd5 0 {vdd5}
+vbench vbench 0 {vdd}
+
+* STIMULUS
+* Sources drive kit buffers on the bench supply, which give the pins real
+* edges and keep the drivers' energy out of the figures.
+vclk clk_source 0 pulse(0 {vdd} 19.95n 0.1n 0.1n 9.9n 20n)
+xclk clk_source 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4
+va0 a0_source 0 pwl(0 {1*vdd} 30n {1*vdd} 30.1n {1*vdd} 50n {1*vdd} 50.1n {1*vdd} 70n {1*vdd} 70.1n {1*vdd})
+xa0 a0_source 0 0 vbench vbench a0 sky130_fd_sc_hd__buf_2
+va1 a1_source 0 pwl(0 {1*vdd} 30n {1*vdd} 30.1n {1*vdd} 50n {1*vdd} 50.1n {1*vdd} 70n {1*vdd} 70.1n {1*vdd})
+xa1 a1_source 0 0 vbench vbench a1 sky130_fd_sc_hd__buf_2
+va2 a2_source 0 pwl(0 {1*vdd} 30n {1*vdd} 30.1n {1*vdd} 50n {1*vdd} 50.1n {1*vdd} 70n {1*vdd} 70.1n {1*vdd})
+xa2 a2_source 0 0 vbench vbench a2 sky130_fd_sc_hd__buf_2
+va3 a3_source 0 pwl(0 {1*vdd} 30n {1*vdd} 30.1n {1*vdd} 50n {1*vdd} 50.1n {1*vdd} 70n {1*vdd} 70.1n {1*vdd})
+xa3 a3_source 0 0 vbench vbench a3 sky130_fd_sc_hd__buf_2
+va4 a4_source 0 pwl(0 {1*vdd} 30n {1*vdd} 30.1n {1*vdd} 50n {1*vdd} 50.1n {1*vdd} 70n {1*vdd} 70.1n {1*vdd})
+xa4 a4_source 0 0 vbench vbench a4 sky130_fd_sc_hd__buf_2
+va5 a5_source 0 pwl(0 {1*vdd} 30n {1*vdd} 30.1n {1*vdd} 50n {1*vdd} 50.1n {1*vdd} 70n {1*vdd} 70.1n {1*vdd})
+xa5 a5_source 0 0 vbench vbench a5 sky130_fd_sc_hd__buf_2
+vwe we_source 0 pwl(0 {1*vdd} 30n {1*vdd} 30.1n {0*vdd} 50n {0*vdd} 50.1n {1*vdd} 70n {1*vdd} 70.1n {0*vdd})
+xwe we_source 0 0 vbench vbench we sky130_fd_sc_hd__buf_2
+vdin0 din0_source 0 pwl(0 {1*vdd} 30n {1*vdd} 30.1n {1*vdd} 50n {1*vdd} 50.1n {0*vdd} 70n {0*vdd} 70.1n {0*vdd})
+xdin0 din0_source 0 0 vbench vbench din0 sky130_fd_sc_hd__buf_2
+vdin1 din1_source 0 pwl(0 {1*vdd} 30n {1*vdd} 30.1n {1*vdd} 50n {1*vdd} 50.1n {0*vdd} 70n {0*vdd} 70.1n {0*vdd})
+xdin1 din1_source 0 0 vbench vbench din1 sky130_fd_sc_hd__buf_2
+vdin2 din2_source 0 pwl(0 {1*vdd} 30n {1*vdd} 30.1n {1*vdd} 50n {1*vdd} 50.1n {0*vdd} 70n {0*vdd} 70.1n {0*vdd})
+xdin2 din2_source 0 0 vbench vbench din2 sky130_fd_sc_hd__buf_2
+vdin3 din3_source 0 pwl(0 {1*vdd} 30n {1*vdd} 30.1n {1*vdd} 50n {1*vdd} 50.1n {0*vdd} 70n {0*vdd} 70.1n {0*vdd})
+xdin3 din3_source 0 0 vbench vbench din3 sky130_fd_sc_hd__buf_2
+
+* MISSION-MODE TEST PINS
+vtest_en test_en 0 0
+vtclk tclk 0 0
+vtsi tsi 0 0
+vtest_in_p test_in_p_source 0 0
+vtest_in_n test_in_n_source 0 0
+rtest_in_p test_in_p_source test_in_p 50
+rtest_in_n test_in_n_source test_in_n 50
+ctest_in_p test_in_p 0 2p
+ctest_in_n test_in_n 0 2p
+ribias ibias 0 1k
+ctest_out test_out 0 5p
+
+* MACRO
+xmacro clk we a0 a1 a2 a3 a4 a5 din0 din1 din2 din3 dout0 dout1 dout2 dout3 test_en tclk tsi tso test_in_p test_in_n test_out ibias vdd5 vdd_array vdd_periphery vdd_sense vdd_logic 0 kr_macro
+
+* OUTPUT LOADS
+xload0 dout0 0 0 vbench vbench dout0_load sky130_fd_sc_hd__buf_2
+cdout0 dout0 0 10f
+xload1 dout1 0 0 vbench vbench dout1_load sky130_fd_sc_hd__buf_2
+cdout1 dout1 0 10f
+xload2 dout2 0 0 vbench vbench dout2_load sky130_fd_sc_hd__buf_2
+cdout2 dout2 0 10f
+xload3 dout3 0 0 vbench vbench dout3_load sky130_fd_sc_hd__buf_2
+cdout3 dout3 0 10f
+
+* BACKGROUND
+.ic v(xmacro.xarray.xc0_3.q)={vdd} v(xmacro.xarray.xc0_3.qb)=0 v(xmacro.xarray.xc0_7.q)=0 v(xmacro.xarray.xc0_7.qb)={vdd} v(xmacro.xarray.xc0_11.q)={vdd} v(xmacro.xarray.xc0_11.qb)=0 v(xmacro.xarray.xc0_15.q)=0 v(xmacro.xarray.xc0_15.qb)={vdd}
+.ic v(xmacro.xarray.xc1_3.q)={vdd} v(xmacro.xarray.xc1_3.qb)=0 v(xmacro.xarray.xc1_7.q)=0 v(xmacro.xarray.xc1_7.qb)={vdd} v(xmacro.xarray.xc1_11.q)={vdd} v(xmacro.xarray.xc1_11.qb)=0 v(xmacro.xarray.xc1_15.q)=0 v(xmacro.xarray.xc1_15.qb)={vdd}
+.ic v(xmacro.xarray.xc2_3.q)={vdd} v(xmacro.xarray.xc2_3.qb)=0 v(xmacro.xarray.xc2_7.q)=0 v(xmacro.xarray.xc2_7.qb)={vdd} v(xmacro.xarray.xc2_11.q)={vdd} v(xmacro.xarray.xc2_11.qb)=0 v(xmacro.xarray.xc2_15.q)=0 v(xmacro.xarray.xc2_15.qb)={vdd}
+.ic v(xmacro.xarray.xc3_3.q)={vdd} v(xmacro.xarray.xc3_3.qb)=0 v(xmacro.xarray.xc3_7.q)=0 v(xmacro.xarray.xc3_7.qb)={vdd} v(xmacro.xarray.xc3_11.q)={vdd} v(xmacro.xarray.xc3_11.qb)=0 v(xmacro.xarray.xc3_15.q)=0 v(xmacro.xarray.xc3_15.qb)={vdd}
+.ic v(xmacro.xarray.xc4_3.q)={vdd} v(xmacro.xarray.xc4_3.qb)=0 v(xmacro.xarray.xc4_7.q)=0 v(xmacro.xarray.xc4_7.qb)={vdd} v(xmacro.xarray.xc4_11.q)={vdd} v(xmacro.xarray.xc4_11.qb)=0 v(xmacro.xarray.xc4_15.q)=0 v(xmacro.xarray.xc4_15.qb)={vdd}
+.ic v(xmacro.xarray.xc5_3.q)={vdd} v(xmacro.xarray.xc5_3.qb)=0 v(xmacro.xarray.xc5_7.q)=0 v(xmacro.xarray.xc5_7.qb)={vdd} v(xmacro.xarray.xc5_11.q)={vdd} v(xmacro.xarray.xc5_11.qb)=0 v(xmacro.xarray.xc5_15.q)=0 v(xmacro.xarray.xc5_15.qb)={vdd}
+.ic v(xmacro.xarray.xc6_3.q)={vdd} v(xmacro.xarray.xc6_3.qb)=0 v(xmacro.xarray.xc6_7.q)=0 v(xmacro.xarray.xc6_7.qb)={vdd} v(xmacro.xarray.xc6_11.q)={vdd} v(xmacro.xarray.xc6_11.qb)=0 v(xmacro.xarray.xc6_15.q)=0 v(xmacro.xarray.xc6_15.qb)={vdd}
+.ic v(xmacro.xarray.xc7_3.q)={vdd} v(xmacro.xarray.xc7_3.qb)=0 v(xmacro.xarray.xc7_7.q)=0 v(xmacro.xarray.xc7_7.qb)={vdd} v(xmacro.xarray.xc7_11.q)={vdd} v(xmacro.xarray.xc7_11.qb)=0 v(xmacro.xarray.xc7_15.q)=0 v(xmacro.xarray.xc7_15.qb)={vdd}
+.ic v(xmacro.xarray.xc8_3.q)={vdd} v(xmacro.xarray.xc8_3.qb)=0 v(xmacro.xarray.xc8_7.q)=0 v(xmacro.xarray.xc8_7.qb)={vdd} v(xmacro.xarray.xc8_11.q)={vdd} v(xmacro.xarray.xc8_11.qb)=0 v(xmacro.xarray.xc8_15.q)=0 v(xmacro.xarray.xc8_15.qb)={vdd}
+.ic v(xmacro.xarray.xc9_3.q)={vdd} v(xmacro.xarray.xc9_3.qb)=0 v(xmacro.xarray.xc9_7.q)=0 v(xmacro.xarray.xc9_7.qb)={vdd} v(xmacro.xarray.xc9_11.q)={vdd} v(xmacro.xarray.xc9_11.qb)=0 v(xmacro.xarray.xc9_15.q)=0 v(xmacro.xarray.xc9_15.qb)={vdd}
+.ic v(xmacro.xarray.xc10_3.q)={vdd} v(xmacro.xarray.xc10_3.qb)=0 v(xmacro.xarray.xc10_7.q)=0 v(xmacro.xarray.xc10_7.qb)={vdd} v(xmacro.xarray.xc10_11.q)={vdd} v(xmacro.xarray.xc10_11.qb)=0 v(xmacro.xarray.xc10_15.q)=0 v(xmacro.xarray.xc10_15.qb)={vdd}
+.ic v(xmacro.xarray.xc11_3.q)={vdd} v(xmacro.xarray.xc11_3.qb)=0 v(xmacro.xarray.xc11_7.q)=0 v(xmacro.xarray.xc11_7.qb)={vdd} v(xmacro.xarray.xc11_11.q)={vdd} v(xmacro.xarray.xc11_11.qb)=0 v(xmacro.xarray.xc11_15.q)=0 v(xmacro.xarray.xc11_15.qb)={vdd}
+.ic v(xmacro.xarray.xc12_3.q)={vdd} v(xmacro.xarray.xc12_3.qb)=0 v(xmacro.xarray.xc12_7.q)=0 v(xmacro.xarray.xc12_7.qb)={vdd} v(xmacro.xarray.xc12_11.q)={vdd} v(xmacro.xarray.xc12_11.qb)=0 v(xmacro.xarray.xc12_15.q)=0 v(xmacro.xarray.xc12_15.qb)={vdd}
+.ic v(xmacro.xarray.xc13_3.q)={vdd} v(xmacro.xarray.xc13_3.qb)=0 v(xmacro.xarray.xc13_7.q)=0 v(xmacro.xarray.xc13_7.qb)={vdd} v(xmacro.xarray.xc13_11.q)={vdd} v(xmacro.xarray.xc13_11.qb)=0 v(xmacro.xarray.xc13_15.q)=0 v(xmacro.xarray.xc13_15.qb)={vdd}
+.ic v(xmacro.xarray.xc14_3.q)={vdd} v(xmacro.xarray.xc14_3.qb)=0 v(xmacro.xarray.xc14_7.q)=0 v(xmacro.xarray.xc14_7.qb)={vdd} v(xmacro.xarray.xc14_11.q)={vdd} v(xmacro.xarray.xc14_11.qb)=0 v(xmacro.xarray.xc14_15.q)=0 v(xmacro.xarray.xc14_15.qb)={vdd}
+.ic v(xmacro.xarray.xc15_0.q)=0 v(xmacro.xarray.xc15_0.qb)={vdd} v(xmacro.xarray.xc15_1.q)=0 v(xmacro.xarray.xc15_1.qb)={vdd} v(xmacro.xarray.xc15_2.q)=0 v(xmacro.xarray.xc15_2.qb)={vdd} v(xmacro.xarray.xc15_3.q)=0 v(xmacro.xarray.xc15_3.qb)={vdd}
+.ic v(xmacro.xarray.xc15_4.q)=0 v(xmacro.xarray.xc15_4.qb)={vdd} v(xmacro.xarray.xc15_5.q)=0 v(xmacro.xarray.xc15_5.qb)={vdd} v(xmacro.xarray.xc15_6.q)=0 v(xmacro.xarray.xc15_6.qb)={vdd} v(xmacro.xarray.xc15_7.q)=0 v(xmacro.xarray.xc15_7.qb)={vdd}
+.ic v(xmacro.xarray.xc15_8.q)=0 v(xmacro.xarray.xc15_8.qb)={vdd} v(xmacro.xarray.xc15_9.q)=0 v(xmacro.xarray.xc15_9.qb)={vdd} v(xmacro.xarray.xc15_10.q)=0 v(xmacro.xarray.xc15_10.qb)={vdd} v(xmacro.xarray.xc15_11.q)=0 v(xmacro.xarray.xc15_11.qb)={vdd}
+.ic v(xmacro.xarray.xc15_12.q)=0 v(xmacro.xarray.xc15_12.qb)={vdd} v(xmacro.xarray.xc15_13.q)=0 v(xmacro.xarray.xc15_13.qb)={vdd} v(xmacro.xarray.xc15_14.q)=0 v(xmacro.xarray.xc15_14.qb)={vdd} v(xmacro.xarray.xc15_15.q)=0 v(xmacro.xarray.xc15_15.qb)={vdd}
+
+.tran 0.2n 101n
+.save v(clk) v(xmacro.sae) v(xmacro.bl15) v(xmacro.blb15) v(xmacro.bl11) v(xmacro.blb11) v(xmacro.xslice2.inp) v(xmacro.xslice2.inn) v(xmacro.xslice3.inp) v(xmacro.xslice3.inn) v(dout0) v(dout1) v(dout2) v(dout3) i(varray) i(vperiphery) i(vsense) i(vlogic) i(vvdd5)
+
+.control
+set num_threads=1
+run
+let half = vddc/2
+let errors = 0
+
+* DATA CHECKS
+* each read is checked late in its cycle, and DOUT must hold through writes
+meas tran dout_1_0_19 find v(dout0) at=59n
+let errors = errors + abs((dout_1_0_19 gt half) - 1)
+meas tran dout_1_1_19 find v(dout1) at=59n
+let errors = errors + abs((dout_1_1_19 gt half) - 1)
+meas tran dout_1_2_19 find v(dout2) at=59n
+let errors = errors + abs((dout_1_2_19 gt half) - 1)
+meas tran dout_1_3_19 find v(dout3) at=59n
+let errors = errors + abs((dout_1_3_19 gt half) - 1)
+meas tran dout_2_0_9 find v(dout0) at=69n
+let errors = errors + abs((dout_2_0_9 gt half) - 1)
+meas tran dout_2_1_9 find v(dout1) at=69n
+let errors = errors + abs((dout_2_1_9 gt half) - 1)
+meas tran dout_2_2_9 find v(dout2) at=69n
+let errors = errors + abs((dout_2_2_9 gt half) - 1)
+meas tran dout_2_3_9 find v(dout3) at=69n
+let errors = errors + abs((dout_2_3_9 gt half) - 1)
+meas tran dout_2_0_19 find v(dout0) at=79n
+let errors = errors + abs((dout_2_0_19 gt half) - 1)
+meas tran dout_2_1_19 find v(dout1) at=79n
+let errors = errors + abs((dout_2_1_19 gt half) - 1)
+meas tran dout_2_2_19 find v(dout2) at=79n
+let errors = errors + abs((dout_2_2_19 gt half) - 1)
+meas tran dout_2_3_19 find v(dout3) at=79n
+let errors = errors + abs((dout_2_3_19 gt half) - 1)
+meas tran dout_3_0_19 find v(dout0) at=99n
+let errors = errors + abs((dout_3_0_19 lt half) - 1)
+meas tran dout_3_1_19 find v(dout1) at=99n
+let errors = errors + abs((dout_3_1_19 lt half) - 1)
+meas tran dout_3_2_19 find v(dout2) at=99n
+let errors = errors + abs((dout_3_2_19 lt half) - 1)
+meas tran dout_3_3_19 find v(dout3) at=99n
+let errors = errors + abs((dout_3_3_19 lt half) - 1)
+
+* BITLINE DIFFERENTIAL AT SENSE ENABLE
+let dv_bl = 10
+let dv_inp = 10
+meas tran tsae_1 when v(xmacro.sae)=half rise=1 td=40n
+meas tran bl_1 find v(xmacro.bl15) at=$&tsae_1
+meas tran blb_1 find v(xmacro.blb15) at=$&tsae_1
+meas tran inp_1 find v(xmacro.xslice3.inp) at=$&tsae_1
+meas tran inn_1 find v(xmacro.xslice3.inn) at=$&tsae_1
+let dv = abs(bl_1 - blb_1)
+let dv_bl = dv_bl - (dv_bl - dv)*(dv lt dv_bl)
+let dv = abs(inp_1 - inn_1)
+let dv_inp = dv_inp - (dv_inp - dv)*(dv lt dv_inp)
+let sae_1 = tsae_1 - 40e-9
+meas tran tsae_3 when v(xmacro.sae)=half rise=1 td=80n
+meas tran bl_3 find v(xmacro.bl11) at=$&tsae_3
+meas tran blb_3 find v(xmacro.blb11) at=$&tsae_3
+meas tran inp_3 find v(xmacro.xslice2.inp) at=$&tsae_3
+meas tran inn_3 find v(xmacro.xslice2.inn) at=$&tsae_3
+let dv = abs(bl_3 - blb_3)
+let dv_bl = dv_bl - (dv_bl - dv)*(dv lt dv_bl)
+let dv = abs(inp_3 - inn_3)
+let dv_inp = dv_inp - (dv_inp - dv)*(dv lt dv_inp)
+let sae_3 = tsae_3 - 80e-9
+
+* ACCESS TIME AND READ ENERGY
+let t_clk_q = 0
+let e_read = 0
+meas tran tclk_3 when v(clk)=half rise=1 td=79n
+meas tran tq_3_0 when v(dout0)=half cross=1 td=80n
+let t = tq_3_0 - tclk_3
+let t_clk_q = t_clk_q + (t - t_clk_q)*(t gt t_clk_q)
+meas tran tq_3_1 when v(dout1)=half cross=1 td=80n
+let t = tq_3_1 - tclk_3
+let t_clk_q = t_clk_q + (t - t_clk_q)*(t gt t_clk_q)
+meas tran tq_3_2 when v(dout2)=half cross=1 td=80n
+let t = tq_3_2 - tclk_3
+let t_clk_q = t_clk_q + (t - t_clk_q)*(t gt t_clk_q)
+meas tran tq_3_3 when v(dout3)=half cross=1 td=80n
+let t = tq_3_3 - tclk_3
+let t_clk_q = t_clk_q + (t - t_clk_q)*(t gt t_clk_q)
+meas tran q_array_3 integ i(varray) from=79.95n to=99.95n
+meas tran q_periphery_3 integ i(vperiphery) from=79.95n to=99.95n
+meas tran q_sense_3 integ i(vsense) from=79.95n to=99.95n
+meas tran q_logic_3 integ i(vlogic) from=79.95n to=99.95n
+meas tran q_vdd5_3 integ i(vvdd5) from=79.95n to=99.95n
+let e = -(q_array_3 + q_periphery_3 + q_sense_3 + q_logic_3)*vddc - q_vdd5_3*vdd5c
+let e_read = e_read + (e - e_read)*(e gt e_read)
+
+* FIGURES
+echo "errors = $&errors"
+let dv_bl_mv = dv_bl*1e3
+let dv_inp_mv = dv_inp*1e3
+echo "dv_bl_mv = $&dv_bl_mv"
+echo "dv_inp_mv = $&dv_inp_mv"
+let t_clk_q_ns = t_clk_q*1e9
+echo "t_clk_q_ns = $&t_clk_q_ns"
+let e_read_pj = e_read*1e12
+echo "e_read_pj = $&e_read_pj"
+let e_array_pj = -q_array_3*vddc*1e12
+echo "e_array_pj = $&e_array_pj"
+let e_periphery_pj = -q_periphery_3*vddc*1e12
+echo "e_periphery_pj = $&e_periphery_pj"
+let e_sense_pj = -q_sense_3*vddc*1e12
+echo "e_sense_pj = $&e_sense_pj"
+let e_logic_pj = -q_logic_3*vddc*1e12
+echo "e_logic_pj = $&e_logic_pj"
+let e_vdd5_pj = -q_vdd5_3*vdd5c*1e12
+echo "e_vdd5_pj = $&e_vdd5_pj"
+let sae_1_ns = sae_1*1e9
+echo "sae_delay_1_ns = $&sae_1_ns"
+let sae_3_ns = sae_3*1e9
+echo "sae_delay_3_ns = $&sae_3_ns"
+.endc
+.end

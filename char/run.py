@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+"""Runs each sweep deck of char/ at every kit process and keeps its tables in build/char/."""
+import os
+import pathlib
+import subprocess
+import sys
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def run(deck, process):
+    out = ROOT / "build" / "char" / process / deck.stem
+    out.mkdir(parents=True, exist_ok=True)
+    text = deck.read_text()
+    library = "sky130.lib.spice tt"
+    if library not in text:
+        raise SystemExit(f"{deck}: no '.lib ... {library}' line")
+    text = text.replace(library, f"sky130.lib.spice {process}")
+    (out / "deck.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=out, capture_output=True, text=True)
+    (out / "ngspice.log").write_text(result.stdout + result.stderr)
+    failed = result.returncode != 0 or "Error" in result.stdout + result.stderr
+    tables = sorted(p.name for p in out.iterdir() if p.name not in ("deck.sp", "ngspice.log"))
+    if failed or not tables:
+        raise SystemExit(f"{deck.name} at {process} failed, see {out / 'ngspice.log'}")
+    return tables
+
+
+def main(names):
+    decks = sorted((ROOT / "char").glob("*.sp"))
+    if names:
+        decks = [d for d in decks if d.stem in names]
+    for deck in decks:
+        for process in PROCESSES:
+            print(f"{deck.stem} {process}: " + " ".join(run(deck, process)))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
