@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Runs each sweep deck of char/ at every kit process and keeps its tables in build/char/."""
-import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -13,10 +13,11 @@ def run(deck, process):
     out = ROOT / "build" / "char" / process / deck.stem
     out.mkdir(parents=True, exist_ok=True)
     text = deck.read_text()
-    library = "sky130.lib.spice tt"
-    if library not in text:
-        raise SystemExit(f"{deck}: no '.lib ... {library}' line")
-    text = text.replace(library, f"sky130.lib.spice {process}")
+    library = re.compile(r"sky130\.lib\.spice \w+")
+    if not library.search(text):
+        raise SystemExit(f"{deck}: no '.lib ... sky130.lib.spice CORNER' line")
+    text = library.sub(f"sky130.lib.spice {process}", text)
+    text = text.replace("../spice/", f"{ROOT}/spice/")
     (out / "deck.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=out, capture_output=True, text=True)
     (out / "ngspice.log").write_text(result.stdout + result.stderr)

@@ -1,0 +1,57 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and fix. Runs
+are named by the command that made them. Figures from scratch decks are
+from the schematic at the corner given.
+
+Read path timing
+----------------
+
+- The first tracking chain (five pairs, each with a 1 x 1 um MOS load)
+  gave 530 to 890 mV of bitline swing at SAE across the five corners
+  (scratch core deck, registers from kit flip-flops). Cause: each pair took
+  about 0.3 ns, far more than the cell needs for 150 mV. Fix: three pairs.
+- Three pairs with no MOS load closed the wordline before it reached
+  0.9 V and left 35 mV on the bitline at tt. Cause: the chain was faster
+  than the decoder's rising edge, and the wordline pulse is the delay
+  between GO and tap 2. Fix: 0.42 x 0.3 um MOS loads on each tracking
+  stage.
+- The first ``make crossings`` put 96 mV at INP at tt, 1.62 V and -40 C,
+  and 112 to 117 mV for ff and sf at the same supply and temperature,
+  against the 150 mV design target. That run is not a clean one, because
+  the precharge and timing netlists changed while it ran. Cause: INP
+  trails the bitline behind the mux and cut gate, and SAE came one short
+  stage after the wordline closed. Fix: a longer MOS load on the last
+  tracking stage only, so INP shares charge with the bitline after the
+  wordline has closed. This costs no bitline swing.
+
+Energy
+------
+
+- Read energy at tt was 2.92 pJ against the 2.5 pJ limit (macro bench,
+  ``signoff sim signoff/kilrow.toml macro --corner tt``). A scratch deck
+  with the periphery split by block showed the timing block at 0.96 pJ,
+  the decoder at 0.12 pJ and the data line precharge at 0.09 pJ, with the
+  sense slices at 0.71 pJ, the array at 0.45 pJ and the logic at 0.23 pJ.
+  The timing block alone (scratch deck, tt) drew no static current, so
+  the figure is switched capacitance.
+
+  Attempt 1: bitline and data line precharge devices from 0.84 to
+  0.42 um, the PCH_B driver from 5.04/2.52 to 3.36/1.68 um, and the
+  address settle chain's PMOS from 0.84 to 0.42 um. The timing block alone
+  fell from 0.92 to 0.77 pJ with its PCH_B load cut from 60 to 35 fF.
+
+Simulation time
+---------------
+
+- ``.tran 20p`` made the first core deck run three times longer than
+  ``.tran 0.5n``. Cause: ngspice caps the internal step at the print step
+  when that is shorter than a fiftieth of the run. Fix: benches use a
+  print step of 0.2 ns or more and let the step control follow the edges.
+- The whole macro spends about 115 s of its first 155 s expanding
+  subcircuits and parameters (ngspice ``rusage all``, column bench at tt),
+  about 400,000 deck lines for some 4,000 kit devices. The expansion time
+  grows faster than the device count (600 nfet_01v8 alone took 7 s), so
+  the benches keep their decks small where the specification allows and
+  put no more in the macro deck than the whole circuit needs.
