@@ -14,6 +14,9 @@ xp1 IN enb mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 xsh mid enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SECOND SWITCH
-xn2 mid EN OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp2 mid enb OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* L = 0.5 um cuts the off leakage from the bus into the grounded middle
+* node, which fifteen off gates add up at 125 C. The bus drives only the
+* buffer's gate, so the higher on-resistance costs nothing at DC.
+xn2 mid EN OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp2 mid enb OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends kr_obs_gate

@@ -1,0 +1,52 @@
+RANGE_MV = 64.0
+HALVINGS = 12
+CONFIRM_MV = 2.0
+CONFIRM_READS = 2
+
+
+class SearchError(Exception):
+    pass
+
+
+class EndOfRangeError(SearchError):
+    pass
+
+
+class ConfirmationError(SearchError):
+    pass
+
+
+def decision(read, dv_mv):
+    bit = read(dv_mv)
+    if bit not in (0, 1):
+        raise SearchError(f"read at {dv_mv:+.4f} mV gave {bit!r}, not 0 or 1")
+    return bit
+
+
+def find_offset(read, range_mv=RANGE_MV, halvings=HALVINGS, confirm_mv=CONFIRM_MV, confirm_reads=CONFIRM_READS):
+    """Input offset in mV from a binary search, one read(dv_mv) a halving.
+
+    read(dv_mv) returns DOUT for TEST_IN_P - TEST_IN_N = dv_mv. DOUT is 1 when dv_mv less the
+    offset is positive, so an amplifier that needs +5 mV to flip has an offset of +5 mV.
+    """
+    low, high = -range_mv, range_mv
+    for _ in range(halvings):
+        middle = (low + high) / 2
+        if decision(read, middle):
+            high = middle
+        else:
+            low = middle
+    offset = (low + high) / 2
+
+    # A constant output walks the bracket to an end, and a result there cannot be confirmed
+    # inside the range, so the end margin is the confirmation step.
+    if offset <= -range_mv + confirm_mv or offset >= range_mv - confirm_mv:
+        raise EndOfRangeError(f"offset {offset:+.3f} mV is within {confirm_mv} mV of the {range_mv} mV range end")
+
+    # CONFIRMATION
+    above = [decision(read, offset + confirm_mv) for _ in range(confirm_reads)]
+    below = [decision(read, offset - confirm_mv) for _ in range(confirm_reads)]
+    if above != [1] * confirm_reads or below != [0] * confirm_reads:
+        raise ConfirmationError(f"offset {offset:+.3f} mV not confirmed: reads {above} at +{confirm_mv} mV, "
+                                f"{below} at -{confirm_mv} mV, expected all 1 then all 0")
+    return offset
