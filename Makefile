@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 all: logic check-generated
 
 # LOGIC
-logic: build/logic/kr_logic.spice
+logic: build/logic/kr_logic.spice build/logic/kr_test_chain.spice
 
 build/logic/kr_logic.json: $(RTL) logic/synth.tcl logic/cell_map.v
 	mkdir -p build/logic
@@ -16,6 +16,13 @@ build/logic/kr_logic.json: $(RTL) logic/synth.tcl logic/cell_map.v
 
 build/logic/kr_logic.spice: build/logic/kr_logic.json logic/netlist_to_spice.py
 	$(PYTHON) logic/netlist_to_spice.py $< $(CELL_LIBRARY) $@
+
+build/logic/kr_test_chain.json: $(RTL) logic/synth.tcl logic/cell_map.v
+	mkdir -p build/logic
+	KR_LOGIC_TOP=kr_test_chain TMPDIR=/tmp yosys -q -l build/logic/synth_chain.log -c logic/synth.tcl
+
+build/logic/kr_test_chain.spice: build/logic/kr_test_chain.json logic/netlist_to_spice.py
+	$(PYTHON) logic/netlist_to_spice.py $< $(CELL_LIBRARY) $@ --top kr_test_chain
 
 build/logic/kr_logic_tb.vvp: rtl/tb/kr_logic_tb.sv $(RTL)
 	mkdir -p build/logic

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 from kilrow.search import RANGE_MV, find_offset
 
 CHAIN_BITS = 24
+BITLINE_HALVINGS = 13
 CUT_FIRST = 16  # chain index of CUT[0]
 INJ_FIRST = 20  # chain index of INJ[0]
 AMPLIFIERS = 4
@@ -21,7 +22,7 @@ class DeckNames:
     """Sources and nodes of the procedure deck, and its timing.
 
     Every source named here is a plain DC source that the procedure alters between stops.
-    A bitline source pair sets one slice's bitline differential for the direct sweep, with
+    A bitline source pair sets one slice's bitline differential for the reference at the bitlines, with
     the same sign as TEST_IN: DOUT[k] is 1 when P less N exceeds the offset.
     """
 
@@ -170,38 +171,27 @@ class Procedure:
             offsets.append(find_offset(lambda dv_mv: self.read_test_in(amplifier, dv_mv)))
         return offsets
 
-    def sweep_offsets(self, coarse_mv=2.0, fine_mv=0.1):
-        """Offset of each amplifier from a direct sweep at its bitlines, chain cleared."""
+    def bitline_offsets(self, halvings=BITLINE_HALVINGS):
+        """Offset of each amplifier at its bitlines, chain cleared: four bisections in parallel.
+
+        Each slice has its own bitline sources, so one read halves all four brackets. Thirteen
+        halvings of 128 mV leave 0.016 mV, well under the 3 mV that the comparison allows.
+        """
         self.drive(self.names.test_en, 0)
         self.chain = [0] * CHAIN_BITS
-
-        # COARSE, ALL SLICES TOGETHER
-        steps = round(2 * RANGE_MV / coarse_mv)
-        coarse = [-RANGE_MV + coarse_mv * step for step in range(steps + 1)]
-        reads = [self.read_bitlines([dv] * AMPLIFIERS) for dv in coarse]
-        lows = [coarse[transition(coarse, column(reads, k), k)] for k in range(AMPLIFIERS)]
-
-        # FINE, EACH SLICE OVER ITS OWN BRACKET
-        count = round(coarse_mv / fine_mv)
-        fine = [[low + fine_mv * step for low in lows] for step in range(1, count)]
-        reads = [self.read_bitlines(levels) for levels in fine]
-        offsets = []
-        for k, low in enumerate(lows):
-            levels = [low] + column(fine, k) + [low + coarse_mv]
-            bits = [0] + column(reads, k) + [1]
-            index = transition(levels, bits, k)
-            offsets.append((levels[index] + levels[index + 1]) / 2)
+        low = [-RANGE_MV] * AMPLIFIERS
+        high = [RANGE_MV] * AMPLIFIERS
+        for _ in range(halvings):
+            middle = [(a + b) / 2 for a, b in zip(low, high)]
+            for k, bit in enumerate(self.read_bitlines(middle)):
+                if bit:
+                    high[k] = middle[k]
+                else:
+                    low[k] = middle[k]
+        offsets = [(a + b) / 2 for a, b in zip(low, high)]
+        step = 2 * RANGE_MV / 2 ** halvings
+        for k, offset in enumerate(offsets):
+            if abs(offset) >= RANGE_MV - step:
+                raise ProcedureError(f"amplifier {k} at its bitlines ends at {offset:+.3f} mV, "
+                                     f"within one step of the {RANGE_MV} mV range end")
         return offsets
-
-
-def column(rows, index):
-    return [row[index] for row in rows]
-
-
-def transition(levels, bits, amplifier):
-    """Index of the last 0 before the only 0 to 1 step of a monotonic sweep."""
-    steps = [index for index in range(len(bits) - 1) if bits[index] != bits[index + 1]]
-    if len(steps) != 1 or bits[0] != 0 or bits[-1] != 1:
-        raise ProcedureError(f"amplifier {amplifier} does not switch once from 0 to 1 between "
-                             f"{levels[0]:+.2f} and {levels[-1]:+.2f} mV: {''.join(map(str, bits))}")
-    return steps[0]

@@ -43,13 +43,13 @@ def worst_difference(searched, swept):
 def measure(session, names, vdd):
     procedure = Procedure(session, names, vdd)
     procedure.start()
-    swept = procedure.sweep_offsets()
+    swept = procedure.bitline_offsets()
     searched = procedure.search_offsets()
     return swept, searched
 
 
 def main(argv=None, environment=None, open_session=None):
-    parser = argparse.ArgumentParser(description="Offset procedure bench: direct sweep against the tester's search.")
+    parser = argparse.ArgumentParser(description="Offset procedure bench: offsets at the bitlines against the tester's search.")
     parser.add_argument("--template", type=Path, default=TEMPLATE)
     arguments = parser.parse_args(argv)
     environment = os.environ if environment is None else environment
@@ -80,7 +80,7 @@ def main(argv=None, environment=None, open_session=None):
         return 1
 
     for k, (sweep, search) in enumerate(zip(swept, searched)):
-        print(f"vos_sweep_{k}_mv = {sweep:.4f}")
+        print(f"vos_bitline_{k}_mv = {sweep:.4f}")
         print(f"vos_search_{k}_mv = {search:.4f}")
     print(f"err_mv = {error:.4f}")
     return 0

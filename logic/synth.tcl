@@ -1,10 +1,13 @@
 # Run as: yosys -c logic/synth.tcl, from the project root, with PDK_ROOT set.
-# KR_LOGIC_OUT names the output folder (default build/logic).
+# KR_LOGIC_OUT names the output folder (default build/logic), KR_LOGIC_TOP the top
+# module (default kr_logic; the offset procedure's deck takes kr_test_chain alone).
 yosys -import
 
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set out build/logic
 if {[info exists ::env(KR_LOGIC_OUT)]} { set out $::env(KR_LOGIC_OUT) }
+set top kr_logic
+if {[info exists ::env(KR_LOGIC_TOP)]} { set top $::env(KR_LOGIC_TOP) }
 file mkdir $out
 
 # Cells that the stock flow also keeps out
@@ -14,10 +17,10 @@ set avoid {-dont_use sky130_fd_sc_hd__probe_* -dont_use sky130_fd_sc_hd__lpflow_
 read_liberty -lib $liberty
 read_verilog -sv rtl/kr_input_regs.sv rtl/kr_test_chain.sv rtl/kr_logic.sv
 read_verilog -overwrite logic/cell_map.v
-hierarchy -check -top kr_logic
+hierarchy -check -top $top
 
 # SYNTHESIS
-synth -top kr_logic -flatten
+synth -top $top -flatten
 dfflibmap -liberty $liberty {*}$avoid
 abc -liberty $liberty {*}$avoid
 opt_clean -purge
@@ -27,5 +30,5 @@ opt_clean -purge
 # CHECKS AND OUTPUT
 check -assert
 stat -liberty $liberty
-write_verilog -noattr -noexpr $out/kr_logic.v
-write_json $out/kr_logic.json
+write_verilog -noattr -noexpr $out/$top.v
+write_json $out/$top.json

@@ -50,7 +50,7 @@ def test_clear_step_runs_before_the_token():
 def test_fake_chip_offsets_are_recovered_both_ways():
     chip = FakeChip(NAMES, VDD, OFFSETS)
     procedure = started(chip)
-    swept = procedure.sweep_offsets()
+    swept = procedure.bitline_offsets()
     searched = procedure.search_offsets()
     assert swept == pytest.approx(OFFSETS, abs=0.06)
     assert searched == pytest.approx(OFFSETS, abs=0.1)
@@ -78,9 +78,9 @@ def test_chain_that_does_not_clear_fails_the_clear_step():
 
 
 @pytest.mark.parametrize("stuck", [0, 1])
-def test_stuck_dout_fails_sweep_and_search(stuck):
+def test_stuck_dout_fails_bitline_and_test_in_searches(stuck):
     with pytest.raises(ProcedureError):
-        started(FakeChip(NAMES, VDD, OFFSETS, dout_stuck=stuck)).sweep_offsets()
+        started(FakeChip(NAMES, VDD, OFFSETS, dout_stuck=stuck)).bitline_offsets()
     with pytest.raises(SearchError):
         started(FakeChip(NAMES, VDD, OFFSETS, dout_stuck=stuck)).search_offsets()
 

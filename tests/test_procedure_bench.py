@@ -51,10 +51,10 @@ def test_bench_prints_offsets_and_worst_error(tmp_path, capsys):
     code, figures, _, chips = run(tmp_path, capsys)
     assert code == 0
     for k, offset in enumerate(OFFSETS):
-        assert figures[f"vos_sweep_{k}_mv"] == pytest.approx(offset, abs=0.06)
+        assert figures[f"vos_bitline_{k}_mv"] == pytest.approx(offset, abs=0.06)
         assert figures[f"vos_search_{k}_mv"] == pytest.approx(offset, abs=0.1)
     assert 0 <= figures["err_mv"] < 0.1
-    assert set(figures) == {"err_mv"} | {f"vos_{kind}_{k}_mv" for kind in ("sweep", "search") for k in range(4)}
+    assert set(figures) == {"err_mv"} | {f"vos_{kind}_{k}_mv" for kind in ("bitline", "search") for k in range(4)}
     deck = chips[0].loaded
     assert deck.startswith("Procedure bench template for the command bench tests (corner tt, seed 7)\n")
     assert ".include /run/header.spice" in deck and ".include /run/cells.spice" in deck

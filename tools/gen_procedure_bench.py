@@ -4,6 +4,8 @@ import sys
 
 ROWS = 16
 CRITICAL_ROW = 15
+PASS = ("sky130_fd_pr__special_nfet_pass w=0.14 l=0.15 "
+        "ad=0.038 as=0.038 pd=0.82 ps=0.82")
 
 
 def main(path):
@@ -11,7 +13,7 @@ def main(path):
          ".include $SIGNOFF_HEADER",
          ".include $SIGNOFF_NETLIST",
          ".include $ROOT/spice/kr_sense_slice.spice",
-         ".include $ROOT/build/logic/kr_logic.spice",
+         ".include $ROOT/build/logic/kr_test_chain.spice",
          ""]
     L.append("* SUPPLIES")
     L.append("vdd vdd 0 {vdd}")
@@ -29,11 +31,16 @@ def main(path):
         L.append(f"c{name} {name} 0 2p")
     L.append("")
     L.append("* LOGIC")
-    L.append("* reads of column address 3, so each mux passes its fourth input")
-    logic_outputs = (" ".join(f"ra{i}" for i in range(6)) + " rwe " + " ".join(f"rdin{i}" for i in range(4))
-                     + " csel0 csel1 csel2 csel3 tso " + " ".join(f"obs{i}" for i in range(16)) + " "
-                     + " ".join(f"cut{i}" for i in range(4)) + " " + " ".join(f"inj{i}" for i in range(4)) + " park")
-    L.append("xlogic clk vbench vbench 0 0 0 0 0 0 0 0 0 test_en tclk tsi " + logic_outputs + " vdd 0 kr_logic")
+    L.append("* The test chain is the only logic that moves here. The registered read")
+    L.append("* controls are held at a read of column address 3, which the input")
+    L.append("* registers give after the first clock edge.")
+    chain_outputs = (" ".join(f"obs{i}" for i in range(16)) + " " + " ".join(f"cut{i}" for i in range(4))
+                     + " " + " ".join(f"inj{i}" for i in range(4)) + " park tso")
+    L.append("xchain test_en tclk tsi " + chain_outputs + " vdd 0 kr_test_chain")
+    L.append("vrwe rwe 0 0")
+    L.append("vcsel csel3 0 {vdd}")
+    L.append("vcsel_off csel_off 0 0")
+    L.append("vrdin rdin 0 0")
     L.append("xtiming clk rwe sae pch_b wl_en wde vdd 0 kr_timing")
     L.append("")
     L.append("* TEST BUS")
@@ -42,10 +49,14 @@ def main(path):
     L.append("")
     for k in range(4):
         L.append(f"* SLICE {k} AND ITS CRITICAL COLUMN")
-        L.append(f"* Wordlines low, bitline precharge held off: the bench sources set the")
-        L.append(f"* bitlines through 5 kOhm, as in the offset bench.")
+        L.append("* Wordlines low, bitline precharge held off: the bench sources set the")
+        L.append("* bitlines through 5 kOhm, as in the offset bench. With every wordline")
+        L.append("* low a cell is its two pass devices on the bitlines, so the column is")
+        L.append("* those devices on inner nodes at the stored levels.")
         for row in range(ROWS):
-            L.append(f"xc{k}_{row} bl{k} blb{k} 0 vdd 0 kr_bitcell")
+            left, right = ("0", "vdd") if row == CRITICAL_ROW else ("vdd", "0")
+            L.append(f"xp{k}_{row}_l bl{k} 0 {left} 0 {PASS}")
+            L.append(f"xp{k}_{row}_r blb{k} 0 {right} 0 {PASS}")
         L.append(f"cbl{k} bl{k} 0 5f")
         L.append(f"cblb{k} blb{k} 0 5f")
         for d in range(3):
@@ -55,8 +66,8 @@ def main(path):
         L.append(f"xprecharge{k} vdd bl{k} blb{k} vdd kr_precharge")
         L.append(f"xdlprecharge{k} vdd dl{k} dlb{k} vdd kr_precharge")
         dummies = " ".join(f"bld{k}_{d} blbd{k}_{d}" for d in range(3))
-        L.append(f"xmux{k} {dummies} bl{k} blb{k} dl{k} dlb{k} csel0 csel1 csel2 csel3 vdd 0 kr_colmux")
-        L.append(f"xwrite{k} rdin{k} wde dl{k} dlb{k} vdd 0 kr_write_driver")
+        L.append(f"xmux{k} {dummies} bl{k} blb{k} dl{k} dlb{k} csel_off csel_off csel_off csel3 vdd 0 kr_colmux")
+        L.append(f"xwrite{k} rdin wde dl{k} dlb{k} vdd 0 kr_write_driver")
         L.append(f"vbl{k} bl{k}_source 0 {{vdd-0.05}}")
         L.append(f"vblb{k} blb{k}_source 0 {{vdd-0.05}}")
         L.append(f"rbl{k} bl{k}_source bl{k} 5k")
@@ -66,13 +77,6 @@ def main(path):
         L.append(f"xload{k} dout{k} 0 0 vbench vbench dout{k}_load sky130_fd_sc_hd__buf_2")
         L.append(f"cdout{k} dout{k} 0 10f")
         L.append("")
-    L.append("* BACKGROUND")
-    L.append("* the critical cell holds a zero and the other fifteen a one")
-    for k in range(4):
-        for row in range(ROWS):
-            q, qb = ("0", "{vdd}") if row == CRITICAL_ROW else ("{vdd}", "0")
-            L.append(f".ic v(xc{k}_{row}.q)={q} v(xc{k}_{row}.qb)={qb}")
-    L.append("")
     L.append(".save v(tso) " + " ".join(f"v(dout{k})" for k in range(4)))
     L.append(".tran 1n 20u")
     L.append(".control")
