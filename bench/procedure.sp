@@ -282,7 +282,7 @@ xload3 dout3 0 0 vbench vbench dout3_load sky130_fd_sc_hd__buf_2
 cdout3 dout3 0 10f
 
 .save v(tso) v(dout0) v(dout1) v(dout2) v(dout3)
-.tran 1n 20u
+.tran 10n 20u
 .control
 set num_threads=1
 .endc

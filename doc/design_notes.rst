@@ -26,6 +26,42 @@ Read path timing
   tracking stage only, so INP shares charge with the bitline after the
   wordline has closed. This costs no bitline swing.
 
+Test port
+---------
+
+- The fifteen off observation gates drew 214 nA from the bus at ff_hot
+  with their inputs at VDD (buffer bench), against the 20 nA that the plan
+  allows. Cause: each off T-switch's second switch leaks about 15 nA from
+  the bus into its grounded middle node at 125 C. Fix: L = 0.5 um on the
+  second switch. The same bench then gave 0.65 nA at ff_hot
+  (``signoff sim`` of the buffer bench at ff_hot).
+
+Offset procedure
+----------------
+
+- The first procedure deck held the whole logic and sixteen bit cells a
+  column, and took about 10 s of CPU for each 20 ns read at tt. With the
+  planned 2 mV and 0.1 mV sweeps (about 150 reads) a sample would have
+  taken more than 20 minutes. Fix: the deck holds the test chain alone
+  (the registered read controls are held as the input registers would
+  give them), each column is the pass devices of its sixteen cells, and
+  the reference at the bitlines is a bisection of the four slices in
+  parallel (13 reads to 0.016 mV) in place of the sweep.
+- In one continuous transient the search's confirmation reads failed on
+  some samples: reads 2 mV from the found offset gave different decisions
+  on repeated reads (``signoff sim signoff/kilrow.toml procedure --corner
+  tt --samples 2``, 2 of 2 samples in the second run). The bitline and
+  TEST_IN offsets of the one sample that completed differed by 3.34 mV.
+  Cause, first suspected: the follower sources floated while off and
+  carried the history of INP and INN. Fix 1: each follower source is held
+  at VDD while its OBS bit is low. The confirmation still failed. Cause,
+  second: the default node tolerance (reltol 1e-3) is 1.75 mV at the
+  read common mode, the size of the steps being judged. Attempt 2: reltol
+  1e-4 and vntol 0.1 uV in the procedure deck. The transient then ran at
+  about 0.1 us of simulated time a minute, about 25 minutes of CPU for
+  one sample, which 20 samples in CI cannot afford, so the deck keeps the
+  default tolerance and the row stays open.
+
 Energy
 ------
 

@@ -60,7 +60,7 @@ def main(argv=None, environment=None, open_session=None):
             raise BenchError(f"{', '.join(missing)} not set")
         folder = Path(environment["SIGNOFF_DIR"])
         vdd = float(environment["SIGNOFF_VDD"])
-        names = DeckNames()
+        names = DeckNames(shift_period_ns=10.0)
         where = f"corner {environment.get('SIGNOFF_CORNER', 'unnamed')}, seed {environment.get('SIGNOFF_SEED') or 'none'}"
         deck = build_deck(arguments.template.read_text(), environment["SIGNOFF_HEADER"],
                           environment["SIGNOFF_NETLIST"], Path.cwd(), names, where)

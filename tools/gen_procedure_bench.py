@@ -78,7 +78,7 @@ def main(path):
         L.append(f"cdout{k} dout{k} 0 10f")
         L.append("")
     L.append(".save v(tso) " + " ".join(f"v(dout{k})" for k in range(4)))
-    L.append(".tran 1n 20u")
+    L.append(".tran 10n 20u")
     L.append(".control")
     L.append("set num_threads=1")
     L.append(".endc")
