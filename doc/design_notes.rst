@@ -61,6 +61,16 @@ Offset procedure
   about 0.1 us of simulated time a minute, about 25 minutes of CPU for
   one sample, which 20 samples in CI cannot afford, so the deck keeps the
   default tolerance and the row stays open.
+- The bitline bisection of the procedure deck spreads more than the
+  offset bench does. Over the first eight samples of ``signoff run
+  signoff/kilrow.toml`` the 32 amplifiers gave offsets from -22 to +24 mV
+  (read from each sample's session log), about 12 mV sigma, where the
+  offset bench gives 4.68 mV sigma over 40 samples. The offset bench
+  starts every read from a fresh operating point with the latch set by
+  .ic, and the procedure runs one transient. The cause is not isolated.
+  The node tolerance above is the first suspect, and it would bias the
+  offset bench as well, so the offset_sigma figure must be checked with a
+  tighter tolerance before it is trusted.
 
 Energy
 ------

@@ -36,8 +36,10 @@ Findings on the plan
      - Each observed node drives only the gate of a source follower whose
        current flows while its own OBS bit is set. A T-switch observation
        gate follows, and the bus is parked at VSS while no gate is on.
-     - Not written yet: the observation bench (read, stop CLK high, step to
-       DL[1], wait 2 us) is on the pending list.
+     - observe bench at tt (read, stop CLK high, step the token to DL[1],
+       wait 2 us). The other slices read correctly, but the error after
+       calibration (14.3 mV) and the step of DL[1] when its gate closes
+       (7.3 mV) miss their aims and are on the pending list.
    * - R3
      - The corner labels had sf and fs swapped, so the weakest cell
        (slow NMOS at 1.62 V) was not in the set.
@@ -117,8 +119,9 @@ Findings on the plan
      - Power-up with TEST_EN high leaves the chain random.
      - minor
      - The tester's sequence clears the chain and checks TSO first.
-     - Python test that the procedure runs the clear step first. The
-       Icarus case from random states is in the logic bench.
+     - Python test that the procedure runs the clear step first, the
+       Icarus case from random states in the logic bench, and the clear
+       step with TSO checked in the observe bench.
    * - R15
      - With IBIAS missing every observation reads 0 V.
      - minor
@@ -146,8 +149,8 @@ Second review of the plan
      - The test chain has separate CUT and INJ bits for each slice (24
        bits). The tester closes the inject gates with the cut gates still
        closed and measures the column current at TEST_IN with CLK high.
-     - Not written yet: the leakage bench at ff_hot with a good and a leaky
-       column is on the pending list.
+     - leakage bench at ff_hot: 71 nA at TEST_IN for a good column and
+       2015 nA with a 2 uA bench defect on BL15, a ratio of 28.
    * - S2
      - A bench that only uses row 15 cannot see a decoder that opens the old
        row first or two rows at once.
@@ -171,6 +174,8 @@ Second review of the plan
      - serious
      - The followers have their body tied to their source (isolated p-well
        in deep n-well).
-     - Follower gain is measured at tt in the sense slice notes. The error
-       from observed node to TEST_OUT is not benched yet, and nodes below
-       the follower's range have no path.
+     - The follower gain (0.98 to 0.99) is measured at tt in the sense
+       slice notes. The observe bench shows 14 mV of error from DL[1] at
+       1.04 V after the one-point calibration, so a calibration at several
+       levels from TEST_IN is still needed. Nodes below the follower's
+       range have no path. Both are on the pending list.

@@ -98,60 +98,84 @@ Results
 Both benches are schematic runs of the first cut. The commands were:
 
 - ``signoff sim build/wip/observe.toml observe --corner tt``
-  (about 6 min on one core);
+  (about 6 min on one core), and the same with ``--corner ff_hot`` as an
+  extra case;
 - ``signoff sim build/wip/observe.toml leakage --corner ff_hot``
   (about 8 min on one core for both runs).
 
 build/wip/observe.toml is signoff/kilrow.toml with only the two benches
 in its bench list.
 
-.. list-table:: Observation at tt
+.. list-table:: Observation bench
    :header-rows: 1
 
    * - figure
-     - value
+     - tt
+     - ff_hot
      - aim
    * - err_mv
      - 14.28 mV
-     - at most 10 mV, missed
+     - 5.98 mV
+     - at most 10 mV
    * - dl_step_mv
      - 7.30 mV
-     - at most 1 mV, missed
+     - 21.06 mV
+     - at most 1 mV
    * - errors
      - 0
-     - 0, met
+     - 0
+     - 0
    * - read_errors
+     - 0
      - 0
      -
    * - tso_errors
      - 0
-     - 0, met
+     - 0
+     - 0
    * - droop_mv
      - 19.18 mV
+     - -370.5 mV
      -
    * - dl_open_mv
      - 18.61 mV
+     - 2.86 mV
      -
    * - follower_err_mv
      - 14.24 mV
+     - 7.75 mV
      -
    * - buffer_err_mv
      - 0.05 mV
+     - -1.77 mV
      -
    * - cal_mv
      - -771.1 mV
+     - -706.2 mV
      -
    * - dv_sae_mv
      - 356.3 mV
+     - 479.6 mV
      -
    * - kick_mv
      - 392.1 mV
+     - 398.7 mV
      -
-   * - dl1_read_v, dlb1_read_v
-     - 1.055 V, 1.439 V
+   * - dl1_read_v
+     - 1.055 V
+     - 1.089 V
      -
-   * - dl1_v, test_out_v
-     - 1.035 V, 0.279 V
+   * - dlb1_read_v
+     - 1.439 V
+     - 1.567 V
+     -
+   * - dl1_v
+     - 1.035 V
+     - 1.492 V
+     -
+   * - test_out_v
+     - 0.279 V
+     - 0.792 V
      -
 
 .. list-table:: Column leakage at ff_hot
@@ -195,20 +219,28 @@ other slices, TSO clear) and misses both accuracy aims at tt.
   which is drawn from the floating data line when the sink turns on and
   partly returned when it turns off. No separate run has isolated it.
 
-The data line is low because of the amplifier's kickback, not the read.
-DL1 stands 356 mV below DLB1 at SAE, and both lines then fall by about
-390 mV as the latch resolves, leaving DL1 at 1.055 V. That is at the
+Most of the data line's fall comes after SAE, as the latch resolves, not
+from the read. DL1 stands 356 mV below DLB1 at SAE, and then DL1 falls by
+392 mV and DLB1 by 364 mV, leaving DL1 at 1.055 V. That is at the
 bottom of the follower's range and places TEST_OUT just below the 0.3 V
 lower end of the buffer's tracking range. Note that the two observation
 errors partly cancel for the tester. TEST_OUT less cal is 1.050 V, which
 is 4.9 mV below DL1 before its gate opened.
+
+At ff_hot the floating DL1 is not held at all. It rises by 370 mV over
+the 2 us wait, from 1.12 V to 1.49 V. It is pulled up, most likely by
+the leakage of the off precharge devices and inject gates on its node,
+although no run has isolated the source. The tracking error there (6.0 mV) meets its aim only because DL1
+has risen into the follower's range, and the closing step is 21 mV. The
+observation aims are set at tt, but a hot observation of a floating line
+reads this drift, not the read level.
 
 The circuits were not changed for these benches.
 
 Not run
 -------
 
-- The observation bench at any corner other than tt, and the leakage bench
-  at any corner other than ff_hot.
+- The observation bench at ss_cold, fs_cold and sf_cold, and the leakage
+  bench at any corner other than ff_hot.
 - A leakage case with no inject gate closed, which would give the pin
   current of the off inject gates alone.

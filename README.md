@@ -40,7 +40,33 @@ The blocks are hand-written SPICE subcircuits in `spice/`. The logic is SystemVe
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (no block is drawn yet) with junction areas and estimated wire loads, and from `signoff run signoff/kilrow.toml` of this commit, which `.ci/run` repeats. The observe and leakage rows (the project's own rows for the design review's test-port cases) are from `signoff sim signoff/kilrow.toml observe --corner tt` and `signoff sim signoff/kilrow.toml leakage --corner ff_hot` of the same decks. The three procedure samples that completed gave 2.93, 0.91 and 5.23 mV. A shortest read bench at every crossing of process, 1.62 and 1.98 V, and -40 and 125 C is recorded in doc/crossings.rst (`make crossings`).
+
+| row | figure | limit | tt | ss_cold | ff_hot | fs_cold | sf_cold | status |
+|---|---|---|---|---|---|---|---|---|
+| function_typical | errors, bits | 0 | 0 |  |  |  |  | met |
+| function_corners | errors, bits | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| access_time | CLK to DOUT, ns | at most 8 | 2.43 | 3.68 | 1.9 | 3.06 | 1.87 | met |
+| bitline_differential | dv BL at SAE, mV | at least 90 | 508 | 249 | 515 | 175 | 691 | met |
+| dv_inp | dv INP at SAE, mV (printed beside the row) | design 150 | 337 | 208 | 345 | 174 | 293 | printed |
+| read_energy | pJ | at most 2.5 | 2.79 |  |  |  |  | missed, pending |
+| standby_current | nA | at most 100 | 27.4 |  |  |  |  | met |
+| offset_sigma | sigma of 40 samples, mV | at most 12 | 4.72 |  |  |  |  | met |
+| offset_procedure | worst amplifier, mV | at most 3 |  |  |  |  |  | not measured: 17 of 20 samples stop with a confirmation error, pending |
+| buffer_tracking | mV | at most 10 | 0.0274 | 0.0635 | 0.0546 | 0.0293 | 0.0328 | met |
+| buffer_settling | us | at most 2 | 0.31 | 0.285 | 0.373 | 0.27 | 0.338 | met |
+| buffer_phase_margin | deg | at least 60 | 76.7 | 87.4 | 66.1 | 88.4 | 73.3 | met |
+| logic_bench | failures | 0 | 0 |  |  |  |  | met |
+| logic_reset | unknown outputs | 0 | 0 |  |  |  |  | met |
+| access_time_slow_stretch | ns (stretch) | at most 5 |  | 3.68 |  |  |  | met on the schematic, gates nothing |
+| observe_tracking | TEST_OUT less calibration less DL1, mV | at most 10 | 14.3 |  |  |  |  | missed, pending |
+| observe_disturbance | DL1 step when its gate closes, mV | at most 1 | 7.3 |  |  |  |  | missed, pending |
+| observe_function | wrong DOUT bits of the other slices | 0 | 0 |  |  |  |  | met |
+| observe_chain_clear | TSO errors in the clear | 0 | 0 |  |  |  |  | met |
+| leakage_ratio | leaky over good column at TEST_IN | at least 10 |  |  | 28.4 |  |  | met |
+| model_agreement, read_error_rate_stretch | model | | | | | | | not built, pending |
+| flow_setup_slack, flow_hold_slack, flow_violations | flow | | | | | | | not built, pending |
+
 
 ## Sign-off
 
@@ -58,7 +84,20 @@ and the tests (build, pytest, `signoff run` on every configuration in `signoff/`
 
 ## Bench CPU time
 
-CPU_TABLE
+Measured on this machine, one ngspice thread a run. Each figure names the run that made it.
+
+| bench | what one run is | CPU time of one run | runs in CI |
+|---|---|---|---|
+| macro | ten 20 ns cycles of the whole macro | about 4.5 min at tt (`signoff sim signoff/kilrow.toml macro --corner tt`), more at the cold corners | 5 |
+| standby | two accesses and 3 us idle | about 4 min at tt (same command, bench standby) | 1 |
+| offset | one slice, 13 reads from fresh operating points | 11.3 s a sample (40 samples in 452 s of user time) | 40 |
+| buffer | tracking, two steps, loop gain, start-up | 40 to 87 s a corner | 5 |
+| procedure | four slices, test chain, one continuous transient | 7 to 12 min a sample (a sample that stops at a confirmation error is the shorter) | 20 |
+| observe | whole macro in test mode, 2 us waits | 6 to 9 min | 1 |
+| leakage | whole macro, two transients | 6 to 9 min | 1 |
+| logic | Icarus bench | 0.14 s | 1 |
+
+The spec check of the whole `signoff run` took 2697 s on 8 cores, while a crossing run shared two of them. CI therefore misses its 30 minute aim. The procedure bench is most of it, and a machine with 2 cores would need about two hours.
 
 ## Layout of the repository
 
