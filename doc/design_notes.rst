@@ -24,14 +24,16 @@ Read path timing
   trails the bitline behind the mux and cut gate, and SAE came one short
   stage after the wordline closed. Fix: a longer MOS load on the last
   tracking stage only, so INP shares charge with the bitline after the
-  wordline has closed. This costs no bitline swing.
+  wordline has closed. The clean
+  ``make crossings`` run afterwards leaves 100 mV at INP at sf, 1.62 V and
+  -40 C, the only case below the 150 mV target, with no bit error in any
+  of the 20 cases. That case is still open.
 
 Test port
 ---------
 
 - The fifteen off observation gates drew 214 nA from the bus at ff_hot
-  with their inputs at VDD (buffer bench), against the 20 nA that the plan
-  allows. Cause: each off T-switch's second switch leaks about 15 nA from
+  with their inputs at VDD (buffer bench), against a 20 nA budget. Cause: each off T-switch's second switch leaks about 15 nA from
   the bus into its grounded middle node at 125 C. Fix: L = 0.5 um on the
   second switch. The same bench then gave 0.65 nA at ff_hot
   (``signoff sim`` of the buffer bench at ff_hot).

@@ -1,13 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the
+The architecture was reviewed before design work by reading it against the
 specification. Each finding was worked as a concrete failing case. The
 table keeps the case, its severity, what the design does about it and the
 test or run that covers it. A case whose test is not written yet says so.
 
-Findings on the plan
---------------------
+Findings on the architecture
+----------------------------
 
 .. list-table::
    :header-rows: 1
@@ -53,8 +53,10 @@ Findings on the plan
      - The tracking stages pull down through a pass device over a latch
        device of the kit's SRAM models, as a cell read does.
      - macro bench prints the SAE delay and the differential at every
-       corner; ``make crossings`` runs the shortest read bench at every
-       combination of process, supply and temperature.
+       corner. ``make crossings`` ran the shortest read bench at all 20
+       combinations of process, supply and temperature with no bit error.
+       One case, sf at 1.62 V and -40 C, leaves 100 mV at INP against the
+       150 mV design target, and is on the pending list.
    * - R5
      - The budget counted only the bitline, while the cell also discharges
        the data line and the amplifier input behind the mux and cut gate.
@@ -129,8 +131,8 @@ Findings on the plan
        expected level.
      - buffer bench prints TEST_OUT with IBIAS open.
 
-Second review of the plan
--------------------------
+Second review of the architecture
+---------------------------------
 
 .. list-table::
    :header-rows: 1

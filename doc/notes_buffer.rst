@@ -274,7 +274,7 @@ Open points
   is below 0.3 mV, well inside the tracking limit.
 - The fifteen off observation gates draw 214 nA from the bus at ff_hot
   with their inputs at VDD, about 15 nA each from the second switch into
-  the grounded middle node. The plan allows 20 nA. The tracking figure is
+  the grounded middle node. The budget is 20 nA. The tracking figure is
   taken at BUS and does not see it, but the bus then sits that current
   times the source resistance (about 2 mV through 10 kOhm) below the
   follower output.

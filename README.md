@@ -36,7 +36,7 @@ The test port follows the mixed-mode built-in self-test structure of Wurtz (Buil
      v TEST_OUT
 ```
 
-The blocks are hand-written SPICE subcircuits in `spice/`. The logic is SystemVerilog in `rtl/`, synthesised by Yosys to sky130_fd_sc_hd and simulated in ngspice as the kit's cell netlists. The plan's port table stands, except that the core supply enters on four pins (VDD_ARRAY, VDD_PERIPHERY, VDD_SENSE, VDD_LOGIC) that are joined in the supply ring, so that a testbench can split the read energy by block.
+The blocks are hand-written SPICE subcircuits in `spice/`. The logic is SystemVerilog in `rtl/`, synthesised by Yosys to sky130_fd_sc_hd and simulated in ngspice as the kit's cell netlists. The ports are those of the macro's interface, except that the core supply enters on four pins (VDD_ARRAY, VDD_PERIPHERY, VDD_SENSE, VDD_LOGIC) that are joined in the supply ring, so that a testbench can split the read energy by block.
 
 ## Results
 
