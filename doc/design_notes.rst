@@ -38,6 +38,13 @@ Test port
   second switch. The same bench then gave 0.65 nA at ff_hot
   (``signoff sim`` of the buffer bench at ff_hot).
 
+- The observe bench gave a 7.3 mV step on the floating DL1 when its gate
+  closed, then 24.5 mV once the follower sources were parked at VDD while
+  off (the parking below, ``.ci/run`` of the commit). Cause, suspected and
+  not isolated: the parking PMOS pulls the follower source up as the gate
+  closes, and the follower's gate capacitance carries the step into DL1.
+  Open, against the 1 mV aim.
+
 Offset procedure
 ----------------
 

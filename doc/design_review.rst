@@ -38,8 +38,8 @@ Findings on the architecture
        gate follows, and the bus is parked at VSS while no gate is on.
      - observe bench at tt (read, stop CLK high, step the token to DL[1],
        wait 2 us). The other slices read correctly, but the error after
-       calibration (14.3 mV) and the step of DL[1] when its gate closes
-       (7.3 mV) miss their aims and are on the pending list.
+       calibration (14.2 mV) and the step of DL[1] when its gate closes
+       (24.5 mV) miss their aims and are on the pending list.
    * - R3
      - The corner labels had sf and fs swapped, so the weakest cell
        (slow NMOS at 1.62 V) was not in the set.
@@ -177,7 +177,7 @@ Second review of the architecture
      - The followers have their body tied to their source (isolated p-well
        in deep n-well).
      - The follower gain (0.98 to 0.99) is measured at tt in the sense
-       slice notes. The observe bench shows 14 mV of error from DL[1] at
+       slice notes. The observe bench shows 14.2 mV of error from DL[1] at
        1.04 V after the one-point calibration, so a calibration at several
        levels from TEST_IN is still needed. Nodes below the follower's
        range have no path. Both are on the pending list.

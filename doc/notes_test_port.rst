@@ -95,6 +95,12 @@ currents.
 Results
 -------
 
+The figures in this section are from runs made before the follower
+sources were parked at VDD while off. ``.ci/run`` of the commit that
+added the parking gives 14.2 mV for the tracking error and 24.5 mV for
+the step of DL1, with the other figures of the observe bench unchanged
+in kind (no DOUT or TSO error) and a leakage ratio of 28.4.
+
 Both benches are schematic runs of the first cut. The commands were:
 
 - ``signoff sim build/wip/observe.toml observe --corner tt``

@@ -40,7 +40,7 @@ The blocks are hand-written SPICE subcircuits in `spice/`. The logic is SystemVe
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet) with junction areas and estimated wire loads, and from `signoff run signoff/kilrow.toml` of this commit, which `.ci/run` repeats. The observe and leakage rows (the project's own rows for the design review's test-port cases) are from `signoff sim signoff/kilrow.toml observe --corner tt` and `signoff sim signoff/kilrow.toml leakage --corner ff_hot` of the same decks. The three procedure samples that completed gave 2.93, 0.91 and 5.23 mV. A shortest read bench at every crossing of process, 1.62 and 1.98 V, and -40 and 125 C is recorded in doc/crossings.rst (`make crossings`).
+Every figure is from the schematic (no block is drawn yet) with junction areas and estimated wire loads, and from `signoff run signoff/kilrow.toml` of this commit, which `.ci/run` repeats. The observe and leakage rows are the project's own rows for the design review's test-port cases. The three procedure samples that completed gave 2.93, 0.91 and 5.23 mV. A shortest read bench at every crossing of process, 1.62 and 1.98 V, and -40 and 125 C is recorded in doc/crossings.rst (`make crossings`).
 
 | row | figure | limit | tt | ss_cold | ff_hot | fs_cold | sf_cold | status |
 |---|---|---|---|---|---|---|---|---|
@@ -59,8 +59,8 @@ Every figure is from the schematic (no block is drawn yet) with junction areas a
 | logic_bench | failures | 0 | 0 |  |  |  |  | met |
 | logic_reset | unknown outputs | 0 | 0 |  |  |  |  | met |
 | access_time_slow_stretch | ns (stretch) | at most 5 |  | 3.68 |  |  |  | met on the schematic, gates nothing |
-| observe_tracking | TEST_OUT less calibration less DL1, mV | at most 10 | 14.3 |  |  |  |  | missed, pending |
-| observe_disturbance | DL1 step when its gate closes, mV | at most 1 | 7.3 |  |  |  |  | missed, pending |
+| observe_tracking | TEST_OUT less calibration less DL1, mV | at most 10 | 14.2 |  |  |  |  | missed, pending |
+| observe_disturbance | DL1 step when its gate closes, mV | at most 1 | 24.5 |  |  |  |  | missed, pending |
 | observe_function | wrong DOUT bits of the other slices | 0 | 0 |  |  |  |  | met |
 | observe_chain_clear | TSO errors in the clear | 0 | 0 |  |  |  |  | met |
 | leakage_ratio | leaky over good column at TEST_IN | at least 10 |  |  | 28.4 |  |  | met |
@@ -97,7 +97,7 @@ Measured on this machine, one ngspice thread a run. Each figure names the run th
 | leakage | whole macro, two transients | 6 to 9 min | 1 |
 | logic | Icarus bench | 0.14 s | 1 |
 
-The spec check of the whole `signoff run` took 2697 s on 8 cores, while a crossing run shared two of them. CI therefore misses its 30 minute aim. The procedure bench is most of it, and a machine with 2 cores would need about two hours.
+`.ci/run` on a clean clone took 2713 s on 8 cores (its spec check 2610 s), while a crossing run shared two of the cores, so CI misses its 30 minute aim. The procedure bench is most of it, and a machine with 2 cores would need about two hours.
 
 ## Layout of the repository
 
