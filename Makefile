@@ -34,6 +34,7 @@ logic-bench: build/logic/kr_logic_tb.vvp
 # GENERATED SOURCES
 generated:
 	$(PYTHON) tools/gen_array.py spice/kr_array.spice
+	$(PYTHON) tools/gen_timing.py
 	$(PYTHON) tools/gen_macro_bench.py
 	$(PYTHON) tools/gen_procedure_bench.py
 

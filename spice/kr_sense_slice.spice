@@ -39,10 +39,9 @@ xf2 VDD INP fo2 fo2 sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42
 xf3 VDD INN fo3 fo3 sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * FOLLOWER PARKING
-* While its OBS bit is low a follower's source is held at VDD, so the
-* follower carries no current and its gate load on the observed node stays
-* fixed. A floating source would follow the history of the node, and the
-* load on INP and INN would then depend on earlier reads.
+* While its OBS bit is low a follower's source is held at VDD rather than
+* left floating. The observation bench shows a larger step on a floating
+* data line when its gate closes with this device in place.
 xh0 fo0 OBS0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xh1 fo1 OBS1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xh2 fo2 OBS2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
