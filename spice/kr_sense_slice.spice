@@ -1,64 +1,89 @@
 .subckt kr_sense_slice DL DLB TIP TIN CUT INJ OBS0 OBS1 OBS2 OBS3 VBN BUS SAE DOUT VDD VSS
 
+* SENSE ENABLE BUFFER
+* The amplifier sees SAE four stages late, so the cut and inject gates,
+* which open two stages after SAE, are off before the tail pulls and its
+* kickback stays on INP and INN.
+xsb1p saeb SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsb1n saeb SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsb2p sae2 saeb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsb2n sae2 saeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsb3p sae3b sae2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsb3n sae3b sae2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* drives the tail and the four 1 x 0.5 um reset gates, about 20 fF
+xsb4p saed sae3b VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xsb4n saed sae3b VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+
 * AMPLIFIER
-xsa INP INN SAE DOUT VDD VSS kr_sense_amp
+xsa INP INN saed DOUT VDD VSS kr_sense_amp
 
 * CONTROL COMPLEMENTS
 xcip cutb CUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcin cutb CUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xiip injb INJ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xiin injb INJ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* GATE CONTROL
+* The cut gates conduct while CUT is low and SAE is low, the inject gates
+* while INJ is high and SAE is low, so the amplifier decides on held charge
+* in mission mode and in both offset measurements. With CUT low and INJ
+* high both stay on whatever SAE does, so TEST_IN can drive and measure a
+* data line with the clock stopped high.
+* cut_off = not((saeb or INJ) and cutb)
+xcop1 cut_off cutb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcop2 cut_off saeb cop VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcop3 cop INJ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcon1 cut_off cutb con VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcon2 con saeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcon3 con INJ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xconp cut_on cut_off VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xconn cut_on cut_off VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* inj_off = not((saeb or cutb) and INJ)
+xiop1 inj_off INJ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xiop2 inj_off saeb iop VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xiop3 iop cutb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xion1 inj_off INJ ion VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xion2 ion saeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xion3 ion cutb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xionp inj_on inj_off VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xionn inj_on inj_off VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * CUT GATES
 * The read common mode sits near VDD, where only the PMOS conducts, so the
 * PMOS alone is sized for the resistance target with margin at ss_cold.
 * The NMOS keeps the gate closed for levels far below VDD.
-xcpp DL CUT INP VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcpn DLB CUT INN VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcnp DL cutb INP VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xcnn DLB cutb INN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcpp DL cut_off INP VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcpn DLB cut_off INN VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcgp DL cut_on INP VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcgn DLB cut_on INN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * INJECT GATES
 * Sized as the cut gates. The tail edge kicks INP and INN down by about
 * 300 mV in common mode, and mismatch in a gate's resistance turns that into
 * a differential, so a 0.84 um inject PMOS moved the offset by up to 5.6 mV
 * between the inject and bitline paths.
-xipp TIP injb INP VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xipn TIN injb INN VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xinp TIP INJ INP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinn TIN INJ INN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xipp TIP inj_off INP VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xipn TIN inj_off INN VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xigp TIP inj_on INP VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xign TIN inj_on INN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * SOURCE FOLLOWERS
 * Body tied to source (isolated p-well in deep n-well) removes the body
-* effect. L = 0.6 um halves the drain-voltage error of L = 0.3 um. The gate
-* is bootstrapped by its source while the follower runs, so the observed
-* node sees well under its 2 fF of oxide.
-xf0 VDD DL fo0 fo0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xf1 VDD DLB fo1 fo1 sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xf2 VDD INP fo2 fo2 sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xf3 VDD INN fo3 fo3 sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* FOLLOWER PARKING
-* While its OBS bit is low a follower's source is held at VDD rather than
-* left floating. The observation bench shows a larger step on a floating
-* data line when its gate closes with this device in place.
-xh0 fo0 OBS0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xh1 fo1 OBS1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xh2 fo2 OBS2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xh3 fo3 OBS3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* FOLLOWER SWITCHES
-xw0 fo0 OBS0 sk0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xw1 fo1 OBS1 sk1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xw2 fo2 OBS2 sk2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xw3 fo3 OBS3 sk3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* effect. 0.84 x 0.6 um halves the threshold spread of the first cut's
+* 0.42 x 0.6 um device while its 4 fF of gate, mostly bootstrapped, stays
+* small beside INP. The tester calibrates each follower at two levels, so
+* its spread costs range, not accuracy.
+xf0 VDD DL fo0 fo0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xf1 VDD DLB fo1 fo1 sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xf2 VDD INP fo2 fo2 sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xf3 VDD INN fo3 fo3 sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * FOLLOWER SINKS
-* copies of the 2 x 1 um diode that makes VBN, about 2 uA each
-xk0 sk0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xk1 sk1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xk2 sk2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xk3 sk3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Copies of the 2 x 1 um diode that makes VBN, about 2 uA each. They run
+* whenever VBN is up (TEST_EN high), with no switch, so a follower's source
+* and body stay put when its observation gate opens or closes.
+xk0 fo0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xk1 fo1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xk2 fo2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xk3 fo3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OBSERVATION GATES
 xg0 fo0 BUS OBS0 VDD VSS kr_obs_gate
