@@ -104,8 +104,10 @@ set vbn_mv = $&vbn_mv
 set offset_mv = $&offset_mv
 
 * TRACKING
+* from the observation gate's input, so the drop of the off gates' leakage
+* across the on gate is inside the figure
 dc vsrc 0.3 $&vddc 0.01
-let track = 1000*vecmax(abs(v(test_out)-v(bus)))
+let track = 1000*vecmax(abs(v(test_out)-v(gin)))
 set track_err_mv = $&track
 
 * current that the bus draws through the source resistor, input at VDD
@@ -263,6 +265,38 @@ let open_bus = v(bus)
 set open_out_v = $&open_out
 set open_bus_v = $&open_bus
 
+* VDD5 BEFORE VDD
+* Test supply up at 1 us with the core supply and TEST_EN still at zero and
+* IBIAS held at VSS, core supply up at 3 us. The level shifter's inputs are
+* undriven until VDD rises, so a crowbar or a live buffer would show here.
+alter @vvdd[pwl] = [ 0 0 3u 0 4u $&vddc ]
+alter @vten[pwl] = [ 0 0 1 0 ]
+tran 1n 6u 0 5n
+let i5_peak = -1
+let i5_vdd_off = 1
+let i5_end = 1
+let out_peak = -1
+meas tran i5_peak min i(vvdd5) from=1u to=6u
+meas tran i5_vdd_off avg i(vvdd5) from=2.5u to=3u
+meas tran i5_end avg i(vvdd5) from=5.5u to=6u
+meas tran out_peak max v(test_out) from=0 to=6u
+if i5_vdd_off > 0.5
+  set ok = 0
+  echo buffer: power-up current not measured
+end
+if out_peak < -0.5
+  set ok = 0
+  echo buffer: power-up output not measured
+end
+let peak_ua = -1e6*i5_peak
+let vdd_off_na = -1e9*i5_vdd_off
+let end_na = -1e9*i5_end
+let out_peak_mv = 1000*out_peak
+set powerup_i5_peak_ua = $&peak_ua
+set powerup_i5_vdd_off_na = $&vdd_off_na
+set powerup_i5_end_na = $&end_na
+set powerup_out_peak_mv = $&out_peak_mv
+
 * FIGURES
 if $ok = 1
   echo track_err_mv = $track_err_mv
@@ -282,6 +316,10 @@ if $ok = 1
   echo bus_cap_ff = $bus_cap_ff
   echo open_bus_v = $open_bus_v
   echo open_out_v = $open_out_v
+  echo powerup_i5_peak_ua = $powerup_i5_peak_ua
+  echo powerup_i5_vdd_off_na = $powerup_i5_vdd_off_na
+  echo powerup_i5_end_na = $powerup_i5_end_na
+  echo powerup_out_peak_mv = $powerup_out_peak_mv
 else
   echo buffer: a measure failed, no figures printed
 end

@@ -12,8 +12,11 @@ vbench vbench 0 {vdd}
 
 * TEST PINS
 * TEST_EN is low for the reset width, then 24 zeros go through the chain and
-* the token enters OBS[0]. After the calibration wait, the token steps through
-* DLB[0], INP[0] and INN[0] to DL[1], and one more pulse moves it on to DLB[1].
+* the token enters OBS[0]. After the check of the precharged DL[0], the token
+* steps through DLB[0], INP[0] and INN[0] to DL[1], and one more pulse moves
+* it on to DLB[1]. Sixteen more pulses then leave ones on INJ[1] and OBS[4],
+* so TEST_IN drives DL[1] through the inject and cut gates of slice 1 while
+* its own follower is observed, for the two-point calibration.
 vtest_en test_en_source 0 pwl(0 0 20n 0 20.1n {vdd})
 xtest_en test_en_source 0 0 vbench vbench test_en sky130_fd_sc_hd__buf_2
 vtclk tclk_source 0 pwl(0 0 40n 0 40.1n {vdd} 50n {vdd} 50.1n 0 60n 0 60.1n {vdd} 70n {vdd} 70.1n 0
@@ -28,9 +31,15 @@ vtclk tclk_source 0 pwl(0 0 40n 0 40.1n {vdd} 50n {vdd} 50.1n 0 60n 0 60.1n {vdd
 + {vdd} 470n {vdd} 470.1n 0 480n 0 480.1n {vdd} 490n {vdd} 490.1n 0 500n 0 500.1n {vdd} 510n {vdd}
 + 510.1n 0 520n 0 520.1n {vdd} 530n {vdd} 530.1n 0 2580n 0 2580.1n {vdd} 2590n {vdd} 2590.1n 0 2600n
 + 0 2600.1n {vdd} 2610n {vdd} 2610.1n 0 2620n 0 2620.1n {vdd} 2630n {vdd} 2630.1n 0 2640n 0 2640.1n
-+ {vdd} 2650n {vdd} 2650.1n 0 4650n 0 4650.1n {vdd} 4660n {vdd} 4660.1n 0)
++ {vdd} 2650n {vdd} 2650.1n 0 4650n 0 4650.1n {vdd} 4660n {vdd} 4660.1n 0
++ 4700n 0 4700.1n {vdd} 4710n {vdd} 4710.1n 0 4720n 0 4720.1n {vdd} 4730n {vdd} 4730.1n 0 4740n 0 4740.1n {vdd} 4750n {vdd} 4750.1n 0
++ 4760n 0 4760.1n {vdd} 4770n {vdd} 4770.1n 0 4780n 0 4780.1n {vdd} 4790n {vdd} 4790.1n 0 4800n 0 4800.1n {vdd} 4810n {vdd} 4810.1n 0
++ 4820n 0 4820.1n {vdd} 4830n {vdd} 4830.1n 0 4840n 0 4840.1n {vdd} 4850n {vdd} 4850.1n 0 4860n 0 4860.1n {vdd} 4870n {vdd} 4870.1n 0
++ 4880n 0 4880.1n {vdd} 4890n {vdd} 4890.1n 0 4900n 0 4900.1n {vdd} 4910n {vdd} 4910.1n 0 4920n 0 4920.1n {vdd} 4930n {vdd} 4930.1n 0
++ 4940n 0 4940.1n {vdd} 4950n {vdd} 4950.1n 0 4960n 0 4960.1n {vdd} 4970n {vdd} 4970.1n 0 4980n 0 4980.1n {vdd} 4990n {vdd} 4990.1n 0
++ 5000n 0 5000.1n {vdd} 5010n {vdd} 5010.1n 0)
 xtclk tclk_source 0 0 vbench vbench tclk sky130_fd_sc_hd__buf_2
-vtsi tsi_source 0 pwl(0 0 515n 0 515.1n {vdd} 535n {vdd} 535.1n 0)
+vtsi tsi_source 0 pwl(0 0 515n 0 515.1n {vdd} 535n {vdd} 535.1n 0 4915n 0 4915.1n {vdd} 4935n {vdd} 4935.1n 0)
 xtsi tsi_source 0 0 vbench vbench tsi sky130_fd_sc_hd__buf_2
 
 * CLOCK AND INPUTS
@@ -57,10 +66,12 @@ xdin2 din2_source 0 0 vbench vbench din2 sky130_fd_sc_hd__buf_2
 xdin3 din3_source 0 0 vbench vbench din3 sky130_fd_sc_hd__buf_2
 
 * TESTER
-* TEST_IN rests at the inject common mode, and the bias current starts
-* with test mode.
-vtest_in_p test_in_p_source 0 {vdd-0.05}
-vtest_in_n test_in_n_source 0 {vdd-0.05}
+* TEST_IN rests at the inject common mode, then steps to the two calibration
+* levels, and the bias current starts with test mode.
+.csparam cal_low=1.1
+.csparam cal_high=1.7
+vtest_in_p test_in_p_source 0 pwl(0 {vdd-0.05} 5030n {vdd-0.05} 5030.1n 1.1 5450n 1.1 5450.1n 1.7)
+vtest_in_n test_in_n_source 0 pwl(0 {vdd-0.05} 5030n {vdd-0.05} 5030.1n 1.1 5450n 1.1 5450.1n 1.7)
 rtest_in_p test_in_p_source test_in_p 50
 rtest_in_n test_in_n_source test_in_n 50
 ctest_in_p test_in_p 0 2p
@@ -108,9 +119,9 @@ ctso tso 0 10f
 .ic v(xmacro.xarray.xc15_8.q)=0 v(xmacro.xarray.xc15_8.qb)={vdd} v(xmacro.xarray.xc15_9.q)=0 v(xmacro.xarray.xc15_9.qb)={vdd} v(xmacro.xarray.xc15_10.q)=0 v(xmacro.xarray.xc15_10.qb)={vdd} v(xmacro.xarray.xc15_11.q)={vdd} v(xmacro.xarray.xc15_11.qb)=0
 .ic v(xmacro.xarray.xc15_12.q)=0 v(xmacro.xarray.xc15_12.qb)={vdd} v(xmacro.xarray.xc15_13.q)=0 v(xmacro.xarray.xc15_13.qb)={vdd} v(xmacro.xarray.xc15_14.q)=0 v(xmacro.xarray.xc15_14.qb)={vdd} v(xmacro.xarray.xc15_15.q)=0 v(xmacro.xarray.xc15_15.qb)={vdd}
 
-.tran 2n 4700n
+.tran 2n 5860n
 .save v(clk) v(tclk) v(tso) v(test_out) v(xmacro.bus) v(xmacro.dl0) v(xmacro.dl1) v(xmacro.dlb1)
-+ v(xmacro.sae) v(dout0) v(dout1) v(dout2) v(dout3)
++ v(xmacro.sae) v(dout0) v(dout1) v(dout2) v(dout3) v(xmacro.obs4) v(xmacro.inj1) v(xmacro.cut1)
 
 .control
 set num_threads=1
@@ -124,7 +135,8 @@ meas tran tso_max max v(tso) from=30n to=515n
 let missing = missing + (tso_max gt 1e29)
 let tso_errors = tso_max gt half
 
-* CALIBRATION ON PRECHARGED DL0
+* PRECHARGED DL0
+* the tester's check that IBIAS is present
 let cal_out = 1e30
 let cal_dl0 = 1e30
 let cal_bus = 1e30
@@ -132,7 +144,7 @@ meas tran cal_out find v(test_out) at=2529n
 meas tran cal_dl0 find v(xmacro.dl0) at=2529n
 meas tran cal_bus find v(xmacro.bus) at=2529n
 let missing = missing + (cal_out gt 1e29) + (cal_dl0 gt 1e29) + (cal_bus gt 1e29)
-let cal = cal_out - cal_dl0
+let shift_dl0 = cal_out - cal_dl0
 
 * READ
 let read0 = 1e30
@@ -186,17 +198,45 @@ meas tran dout3_min min v(dout3) from=2575n to=4700n
 let missing = missing + (dout0_min gt 1e29) + (dout2_max gt 1e29) + (dout3_min gt 1e29)
 let errors = (dout0_min lt half) + (dout2_max gt half) + (dout3_min lt half)
 
+* TWO-POINT CALIBRATION OF THE DL1 FOLLOWER
+let out_low = 1e30
+let out_high = 1e30
+let dl1_low = 1e30
+let dl1_high = 1e30
+let obs4_cal = 1e30
+let inj1_cal = 1e30
+let cut1_cal = 1e30
+meas tran out_low find v(test_out) at=5440n
+meas tran out_high find v(test_out) at=5850n
+meas tran dl1_low find v(xmacro.dl1) at=5440n
+meas tran dl1_high find v(xmacro.dl1) at=5850n
+meas tran obs4_cal find v(xmacro.obs4) at=5440n
+meas tran inj1_cal find v(xmacro.inj1) at=5440n
+meas tran cut1_cal find v(xmacro.cut1) at=5440n
+let missing = missing + (out_low gt 1e29) + (out_high gt 1e29) + (dl1_low gt 1e29) + (dl1_high gt 1e29)
+let missing = missing + (obs4_cal gt 1e29) + (inj1_cal gt 1e29) + (cut1_cal gt 1e29)
+let pattern_errors = (obs4_cal lt half) + (inj1_cal lt half) + (cut1_cal gt half)
+if pattern_errors gt 0
+  echo "observe: the chain does not hold OBS[4] and INJ[1] with CUT[1] clear for the calibration"
+end
+let missing = missing + pattern_errors
+
 * FIGURES
 if missing gt 0
   echo "observe: $&missing measures failed, no figures printed"
 else
-  let err_mv = 1e3*abs(out_close - cal - dl1_close)
+  * gain and level from the tester's two TEST_IN levels, not from the node
+  let cal_gain = (out_high - out_low)/(cal_high - cal_low)
+  let dl1_estimate = cal_low + (out_close - out_low)/cal_gain
+  let err_mv = 1e3*abs(dl1_estimate - dl1_close)
+  let node_low = abs(dl1_low - cal_low)
+  let node_high = abs(dl1_high - cal_high)
+  let cal_node_mv = 1e3*(node_low + node_high + abs(node_low - node_high))/2
   let dl_step_mv = 1e3*abs(dl1_after - dl1_close)
   let droop_mv = 1e3*(dl1_open - dl1_close)
-  let cal_mv = 1e3*cal
+  let shift_dl0_mv = 1e3*shift_dl0
   let dl_open_mv = 1e3*(dl1_open - dl1_opened)
-  let follower_err_mv = 1e3*((bus_close - dl1_close) - (cal_bus - cal_dl0))
-  let buffer_err_mv = 1e3*((out_close - bus_close) - (cal_out - cal_bus))
+  let buffer_offset_mv = 1e3*(out_close - bus_close)
   let dv_sae_mv = 1e3*(dlb1_sae - dl1_sae)
   let kick_mv = 1e3*(dl1_sae - dl1_read)
   echo "err_mv = $&err_mv"
@@ -205,10 +245,12 @@ else
   echo "read_errors = $&read_errors"
   echo "tso_errors = $&tso_errors"
   echo "droop_mv = $&droop_mv"
-  echo "cal_mv = $&cal_mv"
+  echo "shift_dl0_mv = $&shift_dl0_mv"
+  echo "cal_gain = $&cal_gain"
+  echo "cal_node_mv = $&cal_node_mv"
+  echo "dl1_estimate_v = $&dl1_estimate"
   echo "dl_open_mv = $&dl_open_mv"
-  echo "follower_err_mv = $&follower_err_mv"
-  echo "buffer_err_mv = $&buffer_err_mv"
+  echo "buffer_offset_mv = $&buffer_offset_mv"
   echo "dv_sae_mv = $&dv_sae_mv"
   echo "kick_mv = $&kick_mv"
   echo "dl1_read_v = $&dl1_read"

@@ -67,7 +67,7 @@ Findings on the architecture
      - The offset budget used the bare mismatch coefficient and missed the
        kit's geometry factor.
      - serious
-     - The input pair is sized from the kit's mismatch model (4 x 0.36 um).
+     - The input pair is sized from the kit's mismatch model (6 x 0.36 um).
      - offset bench, 40 samples at tt. The 300-sample make target is not
        run yet.
    * - R7

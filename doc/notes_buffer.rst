@@ -152,7 +152,8 @@ Results
 
 Each column is one run of ``signoff sim build/wip/buffer.toml buffer
 --corner NAME`` on the schematic with the nominal sample. The CPU time is
-the user time of that command, which includes signoff's own work.
+the user time of that command, which includes signoff's own work. The
+bus_leak_na row is from the later runs named below the table.
 
 .. list-table::
    :header-rows: 1
@@ -218,10 +219,10 @@ the user time of that command, which includes signoff's own work.
      - 0.84
      - 0.84
    * - bus_leak_na
-     - 0.24
+     - 0.04
      - 0.03
-     - 214
-     - 0.07
+     - 0.65
+     - 0.03
      - 0.04
    * - bus_cap_ff
      - 71.0
@@ -272,12 +273,13 @@ Open points
 - A0 is 69.7 dB at ff_hot, short of the 70 dB target, and the output
   NMOS is closest to leaving saturation there. The gain error it causes
   is below 0.3 mV, well inside the tracking limit.
-- The fifteen off observation gates draw 214 nA from the bus at ff_hot
-  with their inputs at VDD, about 15 nA each from the second switch into
-  the grounded middle node. The budget is 20 nA. The tracking figure is
-  taken at BUS and does not see it, but the bus then sits that current
-  times the source resistance (about 2 mV through 10 kOhm) below the
-  follower output.
+- The fifteen off observation gates draw 0.65 nA from the bus at ff_hot
+  with their inputs at VDD, against a 20 nA budget, since the second
+  switch of each gate has L = 0.5 um. The bus_leak_na row above is from
+  ``signoff sim signoff/kilrow.toml buffer --corner CORNER`` of the
+  commit that made the tracking figure start at the gate's input. That
+  figure now includes the drop of this current across the on gate and
+  gave 0.03 to 0.09 mV over the five corners.
 - The crossings outside the five corners have not been run.
 - The stability figures come from an AC loop break. No large-signal
   ringing check beyond the settling steps was run.
