@@ -40,10 +40,47 @@ Test port
 
 - The observe bench gave a 7.3 mV step on the floating DL1 when its gate
   closed, then 24.5 mV once the follower sources were parked at VDD while
-  off (the parking below, ``.ci/run`` of the commit). Cause, suspected and
-  not isolated: the parking PMOS pulls the follower source up as the gate
-  closes, and the follower's gate capacitance carries the step into DL1.
-  Open, against the 1 mV aim.
+  off (the parking below, ``.ci/run`` of the commit). Cause: the follower's
+  source and body moved with its OBS bit, first as the sink switched and
+  then as the parking PMOS pulled the source to VDD, and the follower's
+  gate carried that step into the floating data line. Fix: no parking and
+  no sink switch. A slice's four sinks run whenever VBN is up, so a
+  follower's source sits still when its observation gate opens or closes.
+  The observe bench then gave a 0.043 mV step at tt (``signoff sim
+  signoff/kilrow.toml observe --corner tt``).
+- The observe bench gave 14.2 mV of tracking error after one calibration
+  of the DL0 follower at the precharge level, applied to DL1's follower at
+  1.04 V. Cause: the follower's shift changes with its level and from one
+  follower to the next. Fix: the tester calibrates the observed node's own
+  follower at two TEST_IN levels (1.1 and 1.7 V), driving DL1 through the
+  inject and cut gates of its slice with the clock stopped high. The same
+  run gave 0.26 mV, with a calibrated gain of 0.985. The follower grew from
+  0.42 x 0.6 um to 0.84 x 0.6 um to halve its threshold spread.
+- Isolating the amplifier while it decides (below) made the gate control
+  depend on SAE, which would have opened the inject gates in the leakage
+  test, where the clock is also stopped high. Fix: with CUT low and INJ
+  high both gates stay on whatever SAE does. Only that state lets TEST_IN
+  drive a data line, and it is the state of the leakage test and of the
+  calibration above.
+
+Sense isolation
+---------------
+
+- With the cut gates closed while the amplifier decided, its tail edge
+  pulled both selected bitlines down, by 340 mV on the high side at tt
+  (first-cut review). Fix: the cut gates conduct only while SAE is low, and
+  the inject gates likewise, so the offset found on TEST_IN and the one
+  found at the bitlines both come from held charge. The amplifier's tail
+  and reset see SAE four inverters late, and the gates open two stages
+  after SAE, so they are off before the tail pulls. The column bench at tt
+  (``signoff sim tools/crossings.toml column --corner tt`` on a copy with
+  more saved nodes) shows the selected data lines flat after SAE, with
+  0 errors, 446 mV on the bitline and 278 mV at INP.
+- The high data line steps up by about 0.12 V above VDD as the cut gate
+  opens (DLB1 at 1.92 V in the observe bench at tt). Cause: the channel
+  charge and overlap of the 3 um PMOS cut gate. It comes after the
+  decision, on both lines and more on the high one, and the next
+  precharge clears it, so it is kept.
 
 Offset procedure
 ----------------
