@@ -3,9 +3,9 @@ CELL_LIBRARY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_h
 RTL = rtl/kr_input_regs.sv rtl/kr_test_chain.sv rtl/kr_logic.sv
 JOBS ?= $(shell nproc)
 
-.PHONY: all logic logic-bench generated check-generated tables crossings test signoff macro-tt pending clean
+.PHONY: all logic logic-bench layout layout-picture generated check-generated tables crossings standby-corners decoder cell-margin test signoff macro-tt pending clean
 
-all: logic check-generated
+all: logic layout check-generated
 
 # LOGIC
 logic: build/logic/kr_logic.spice build/logic/kr_test_chain.spice
@@ -31,19 +31,34 @@ build/logic/kr_logic_tb.vvp: rtl/tb/kr_logic_tb.sv $(RTL)
 logic-bench: build/logic/kr_logic_tb.vvp
 	vvp -n build/logic/kr_logic_tb.vvp
 
+# LAYOUT
+layout: build/gds/kr_sense_slice.gds build/gds/kr_sense_quad.gds build/schematic/kr_sense_slice.spice
+
+build/gds/kr_sense_slice.gds build/gds/kr_sense_quad.gds &: layout/kr_sense_slice.py
+	$(PYTHON) layout/kr_sense_slice.py build/gds
+
+# signoff takes the slice with the amplifier and gate it instantiates in one file
+build/schematic/kr_sense_slice.spice: spice/kr_sense_slice.spice spice/kr_sense_amp.spice spice/kr_obs_gate.spice
+	mkdir -p build/schematic
+	cat $^ > $@
+
+layout-picture: build/gds/kr_sense_slice.gds
+	$(PYTHON) layout/picture.py build/gds/kr_sense_slice.gds doc/kr_sense_slice.png
+
 # GENERATED SOURCES
 generated:
-	$(PYTHON) tools/gen_array.py spice/kr_array.spice
+	$(PYTHON) tools/gen_array.py spice/kr_array.spice spice/kr_array_full.spice
 	$(PYTHON) tools/gen_timing.py
 	$(PYTHON) tools/gen_macro_bench.py
 	$(PYTHON) tools/gen_procedure_bench.py
 
 check-generated:
 	mkdir -p build/generated
-	$(PYTHON) tools/gen_array.py build/generated/kr_array.spice
-	cmp build/generated/kr_array.spice spice/kr_array.spice
+	$(PYTHON) tools/gen_array.py build/generated/kr_array.spice build/generated/kr_array_full.spice
+	$(PYTHON) tools/gen_timing.py build/generated/kr_timing.spice
+	for netlist in kr_array kr_array_full kr_timing; do cmp build/generated/$$netlist.spice spice/$$netlist.spice || exit 1; done
 	cd build/generated && mkdir -p bench && cp -r ../../tools . && $(PYTHON) tools/gen_macro_bench.py && $(PYTHON) tools/gen_procedure_bench.py
-	for deck in macro column standby procedure; do cmp build/generated/bench/$$deck.sp bench/$$deck.sp || exit 1; done
+	for deck in macro column standby decoder procedure; do cmp build/generated/bench/$$deck.sp bench/$$deck.sp || exit 1; done
 
 # DESIGN TABLES AND LONG RUNS (not run in CI)
 tables:
@@ -51,6 +66,19 @@ tables:
 
 crossings: logic
 	$(PYTHON) tools/crossings.py --jobs $(JOBS)
+
+standby-corners: logic
+	signoff sim signoff/kilrow.toml standby --corner tt,ss_cold,ff_hot,fs_cold,sf_cold -j $(JOBS) --out build/standby-corners
+
+decoder: logic
+	signoff sim signoff/kilrow.toml decoder -j $(JOBS) --out build/decoder
+
+cell-margin:
+	signoff sim signoff/kilrow.toml cell -j $(JOBS) --out build/cell-margin
+
+.PHONY: offset-300
+offset-300: layout
+	signoff sim signoff/kilrow.toml offset --corner tt --samples 300 -j $(JOBS) --out build/offset-300
 
 # TESTS AND SIGN-OFF
 macro-tt: logic

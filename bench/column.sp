@@ -91,7 +91,7 @@ cdout3 dout3 0 10f
 .ic v(xmacro.xarray.xc15_12.q)=0 v(xmacro.xarray.xc15_12.qb)={vdd} v(xmacro.xarray.xc15_13.q)=0 v(xmacro.xarray.xc15_13.qb)={vdd} v(xmacro.xarray.xc15_14.q)=0 v(xmacro.xarray.xc15_14.qb)={vdd} v(xmacro.xarray.xc15_15.q)=0 v(xmacro.xarray.xc15_15.qb)={vdd}
 
 .tran 0.2n 101n
-.save v(clk) v(xmacro.sae) v(xmacro.bl15) v(xmacro.blb15) v(xmacro.bl11) v(xmacro.blb11) v(xmacro.xslice2.inp) v(xmacro.xslice2.inn) v(xmacro.xslice3.inp) v(xmacro.xslice3.inn) v(dout0) v(dout1) v(dout2) v(dout3) i(varray) i(vperiphery) i(vsense) i(vlogic) i(vvdd5)
+.save v(clk) v(xmacro.sae) v(xmacro.wl0) v(xmacro.wl15) v(xmacro.bl3) v(xmacro.blb3) v(xmacro.bl7) v(xmacro.blb7) v(xmacro.bl11) v(xmacro.blb11) v(xmacro.bl15) v(xmacro.blb15) v(xmacro.xslice0.inp) v(xmacro.xslice0.inn) v(xmacro.xslice1.inp) v(xmacro.xslice1.inn) v(xmacro.xslice2.inp) v(xmacro.xslice2.inn) v(xmacro.xslice3.inp) v(xmacro.xslice3.inn) v(dout0) v(dout1) v(dout2) v(dout3) v(xmacro.xarray.xc0_3.q) v(xmacro.xarray.xc0_3.qb) v(xmacro.xarray.xc0_7.q) v(xmacro.xarray.xc0_7.qb) v(xmacro.xarray.xc0_11.q) v(xmacro.xarray.xc0_11.qb) v(xmacro.xarray.xc0_15.q) v(xmacro.xarray.xc0_15.qb) v(xmacro.xarray.xc1_3.q) v(xmacro.xarray.xc1_3.qb) v(xmacro.xarray.xc1_7.q) v(xmacro.xarray.xc1_7.qb) v(xmacro.xarray.xc1_11.q) v(xmacro.xarray.xc1_11.qb) v(xmacro.xarray.xc1_15.q) v(xmacro.xarray.xc1_15.qb) v(xmacro.xarray.xc2_3.q) v(xmacro.xarray.xc2_3.qb) v(xmacro.xarray.xc2_7.q) v(xmacro.xarray.xc2_7.qb) v(xmacro.xarray.xc2_11.q) v(xmacro.xarray.xc2_11.qb) v(xmacro.xarray.xc2_15.q) v(xmacro.xarray.xc2_15.qb) v(xmacro.xarray.xc3_3.q) v(xmacro.xarray.xc3_3.qb) v(xmacro.xarray.xc3_7.q) v(xmacro.xarray.xc3_7.qb) v(xmacro.xarray.xc3_11.q) v(xmacro.xarray.xc3_11.qb) v(xmacro.xarray.xc3_15.q) v(xmacro.xarray.xc3_15.qb) v(xmacro.xarray.xc4_3.q) v(xmacro.xarray.xc4_3.qb) v(xmacro.xarray.xc4_7.q) v(xmacro.xarray.xc4_7.qb) v(xmacro.xarray.xc4_11.q) v(xmacro.xarray.xc4_11.qb) v(xmacro.xarray.xc4_15.q) v(xmacro.xarray.xc4_15.qb) v(xmacro.xarray.xc5_3.q) v(xmacro.xarray.xc5_3.qb) v(xmacro.xarray.xc5_7.q) v(xmacro.xarray.xc5_7.qb) v(xmacro.xarray.xc5_11.q) v(xmacro.xarray.xc5_11.qb) v(xmacro.xarray.xc5_15.q) v(xmacro.xarray.xc5_15.qb) v(xmacro.xarray.xc6_3.q) v(xmacro.xarray.xc6_3.qb) v(xmacro.xarray.xc6_7.q) v(xmacro.xarray.xc6_7.qb) v(xmacro.xarray.xc6_11.q) v(xmacro.xarray.xc6_11.qb) v(xmacro.xarray.xc6_15.q) v(xmacro.xarray.xc6_15.qb) v(xmacro.xarray.xc7_3.q) v(xmacro.xarray.xc7_3.qb) v(xmacro.xarray.xc7_7.q) v(xmacro.xarray.xc7_7.qb) v(xmacro.xarray.xc7_11.q) v(xmacro.xarray.xc7_11.qb) v(xmacro.xarray.xc7_15.q) v(xmacro.xarray.xc7_15.qb) v(xmacro.xarray.xc8_3.q) v(xmacro.xarray.xc8_3.qb) v(xmacro.xarray.xc8_7.q) v(xmacro.xarray.xc8_7.qb) v(xmacro.xarray.xc8_11.q) v(xmacro.xarray.xc8_11.qb) v(xmacro.xarray.xc8_15.q) v(xmacro.xarray.xc8_15.qb) v(xmacro.xarray.xc9_3.q) v(xmacro.xarray.xc9_3.qb) v(xmacro.xarray.xc9_7.q) v(xmacro.xarray.xc9_7.qb) v(xmacro.xarray.xc9_11.q) v(xmacro.xarray.xc9_11.qb) v(xmacro.xarray.xc9_15.q) v(xmacro.xarray.xc9_15.qb) v(xmacro.xarray.xc10_3.q) v(xmacro.xarray.xc10_3.qb) v(xmacro.xarray.xc10_7.q) v(xmacro.xarray.xc10_7.qb) v(xmacro.xarray.xc10_11.q) v(xmacro.xarray.xc10_11.qb) v(xmacro.xarray.xc10_15.q) v(xmacro.xarray.xc10_15.qb) v(xmacro.xarray.xc11_3.q) v(xmacro.xarray.xc11_3.qb) v(xmacro.xarray.xc11_7.q) v(xmacro.xarray.xc11_7.qb) v(xmacro.xarray.xc11_11.q) v(xmacro.xarray.xc11_11.qb) v(xmacro.xarray.xc11_15.q) v(xmacro.xarray.xc11_15.qb) v(xmacro.xarray.xc12_3.q) v(xmacro.xarray.xc12_3.qb) v(xmacro.xarray.xc12_7.q) v(xmacro.xarray.xc12_7.qb) v(xmacro.xarray.xc12_11.q) v(xmacro.xarray.xc12_11.qb) v(xmacro.xarray.xc12_15.q) v(xmacro.xarray.xc12_15.qb) v(xmacro.xarray.xc13_3.q) v(xmacro.xarray.xc13_3.qb) v(xmacro.xarray.xc13_7.q) v(xmacro.xarray.xc13_7.qb) v(xmacro.xarray.xc13_11.q) v(xmacro.xarray.xc13_11.qb) v(xmacro.xarray.xc13_15.q) v(xmacro.xarray.xc13_15.qb) v(xmacro.xarray.xc14_3.q) v(xmacro.xarray.xc14_3.qb) v(xmacro.xarray.xc14_7.q) v(xmacro.xarray.xc14_7.qb) v(xmacro.xarray.xc14_11.q) v(xmacro.xarray.xc14_11.qb) v(xmacro.xarray.xc14_15.q) v(xmacro.xarray.xc14_15.qb) v(xmacro.xarray.xc15_3.q) v(xmacro.xarray.xc15_3.qb) v(xmacro.xarray.xc15_7.q) v(xmacro.xarray.xc15_7.qb) v(xmacro.xarray.xc15_11.q) v(xmacro.xarray.xc15_11.qb) v(xmacro.xarray.xc15_15.q) v(xmacro.xarray.xc15_15.qb) v(xmacro.xarray.xc15_0.q) v(xmacro.xarray.xc15_0.qb) v(xmacro.xarray.xc15_1.q) v(xmacro.xarray.xc15_1.qb) v(xmacro.xarray.xc15_2.q) v(xmacro.xarray.xc15_2.qb) v(xmacro.xarray.xc15_4.q) v(xmacro.xarray.xc15_4.qb) v(xmacro.xarray.xc15_5.q) v(xmacro.xarray.xc15_5.qb) v(xmacro.xarray.xc15_6.q) v(xmacro.xarray.xc15_6.qb) v(xmacro.xarray.xc15_8.q) v(xmacro.xarray.xc15_8.qb) v(xmacro.xarray.xc15_9.q) v(xmacro.xarray.xc15_9.qb) v(xmacro.xarray.xc15_10.q) v(xmacro.xarray.xc15_10.qb) v(xmacro.xarray.xc15_12.q) v(xmacro.xarray.xc15_12.qb) v(xmacro.xarray.xc15_13.q) v(xmacro.xarray.xc15_13.qb) v(xmacro.xarray.xc15_14.q) v(xmacro.xarray.xc15_14.qb) i(varray) i(vperiphery) i(vsense) i(vlogic) i(vvdd5)
 
 .control
 set num_threads=1
@@ -134,29 +134,311 @@ let errors = errors + abs((dout_3_2_19 lt half) - 1)
 meas tran dout_3_3_19 find v(dout3) at=99n
 let errors = errors + abs((dout_3_3_19 lt half) - 1)
 
+* CELLS AT THE END
+* every simulated cell against the pattern, so a flipped half-selected cell
+* or a write to the wrong row counts
+meas tran q_c0_3 find v(xmacro.xarray.xc0_3.q) at=100.5n
+meas tran qb_c0_3 find v(xmacro.xarray.xc0_3.qb) at=100.5n
+let errors = errors + abs((q_c0_3 gt half) - 1) + abs((qb_c0_3 lt half) - 1)
+meas tran q_c0_7 find v(xmacro.xarray.xc0_7.q) at=100.5n
+meas tran qb_c0_7 find v(xmacro.xarray.xc0_7.qb) at=100.5n
+let errors = errors + abs((qb_c0_7 gt half) - 1) + abs((q_c0_7 lt half) - 1)
+meas tran q_c0_11 find v(xmacro.xarray.xc0_11.q) at=100.5n
+meas tran qb_c0_11 find v(xmacro.xarray.xc0_11.qb) at=100.5n
+let errors = errors + abs((q_c0_11 gt half) - 1) + abs((qb_c0_11 lt half) - 1)
+meas tran q_c0_15 find v(xmacro.xarray.xc0_15.q) at=100.5n
+meas tran qb_c0_15 find v(xmacro.xarray.xc0_15.qb) at=100.5n
+let errors = errors + abs((qb_c0_15 gt half) - 1) + abs((q_c0_15 lt half) - 1)
+meas tran q_c1_3 find v(xmacro.xarray.xc1_3.q) at=100.5n
+meas tran qb_c1_3 find v(xmacro.xarray.xc1_3.qb) at=100.5n
+let errors = errors + abs((q_c1_3 gt half) - 1) + abs((qb_c1_3 lt half) - 1)
+meas tran q_c1_7 find v(xmacro.xarray.xc1_7.q) at=100.5n
+meas tran qb_c1_7 find v(xmacro.xarray.xc1_7.qb) at=100.5n
+let errors = errors + abs((qb_c1_7 gt half) - 1) + abs((q_c1_7 lt half) - 1)
+meas tran q_c1_11 find v(xmacro.xarray.xc1_11.q) at=100.5n
+meas tran qb_c1_11 find v(xmacro.xarray.xc1_11.qb) at=100.5n
+let errors = errors + abs((q_c1_11 gt half) - 1) + abs((qb_c1_11 lt half) - 1)
+meas tran q_c1_15 find v(xmacro.xarray.xc1_15.q) at=100.5n
+meas tran qb_c1_15 find v(xmacro.xarray.xc1_15.qb) at=100.5n
+let errors = errors + abs((qb_c1_15 gt half) - 1) + abs((q_c1_15 lt half) - 1)
+meas tran q_c2_3 find v(xmacro.xarray.xc2_3.q) at=100.5n
+meas tran qb_c2_3 find v(xmacro.xarray.xc2_3.qb) at=100.5n
+let errors = errors + abs((q_c2_3 gt half) - 1) + abs((qb_c2_3 lt half) - 1)
+meas tran q_c2_7 find v(xmacro.xarray.xc2_7.q) at=100.5n
+meas tran qb_c2_7 find v(xmacro.xarray.xc2_7.qb) at=100.5n
+let errors = errors + abs((qb_c2_7 gt half) - 1) + abs((q_c2_7 lt half) - 1)
+meas tran q_c2_11 find v(xmacro.xarray.xc2_11.q) at=100.5n
+meas tran qb_c2_11 find v(xmacro.xarray.xc2_11.qb) at=100.5n
+let errors = errors + abs((q_c2_11 gt half) - 1) + abs((qb_c2_11 lt half) - 1)
+meas tran q_c2_15 find v(xmacro.xarray.xc2_15.q) at=100.5n
+meas tran qb_c2_15 find v(xmacro.xarray.xc2_15.qb) at=100.5n
+let errors = errors + abs((qb_c2_15 gt half) - 1) + abs((q_c2_15 lt half) - 1)
+meas tran q_c3_3 find v(xmacro.xarray.xc3_3.q) at=100.5n
+meas tran qb_c3_3 find v(xmacro.xarray.xc3_3.qb) at=100.5n
+let errors = errors + abs((q_c3_3 gt half) - 1) + abs((qb_c3_3 lt half) - 1)
+meas tran q_c3_7 find v(xmacro.xarray.xc3_7.q) at=100.5n
+meas tran qb_c3_7 find v(xmacro.xarray.xc3_7.qb) at=100.5n
+let errors = errors + abs((qb_c3_7 gt half) - 1) + abs((q_c3_7 lt half) - 1)
+meas tran q_c3_11 find v(xmacro.xarray.xc3_11.q) at=100.5n
+meas tran qb_c3_11 find v(xmacro.xarray.xc3_11.qb) at=100.5n
+let errors = errors + abs((q_c3_11 gt half) - 1) + abs((qb_c3_11 lt half) - 1)
+meas tran q_c3_15 find v(xmacro.xarray.xc3_15.q) at=100.5n
+meas tran qb_c3_15 find v(xmacro.xarray.xc3_15.qb) at=100.5n
+let errors = errors + abs((qb_c3_15 gt half) - 1) + abs((q_c3_15 lt half) - 1)
+meas tran q_c4_3 find v(xmacro.xarray.xc4_3.q) at=100.5n
+meas tran qb_c4_3 find v(xmacro.xarray.xc4_3.qb) at=100.5n
+let errors = errors + abs((q_c4_3 gt half) - 1) + abs((qb_c4_3 lt half) - 1)
+meas tran q_c4_7 find v(xmacro.xarray.xc4_7.q) at=100.5n
+meas tran qb_c4_7 find v(xmacro.xarray.xc4_7.qb) at=100.5n
+let errors = errors + abs((qb_c4_7 gt half) - 1) + abs((q_c4_7 lt half) - 1)
+meas tran q_c4_11 find v(xmacro.xarray.xc4_11.q) at=100.5n
+meas tran qb_c4_11 find v(xmacro.xarray.xc4_11.qb) at=100.5n
+let errors = errors + abs((q_c4_11 gt half) - 1) + abs((qb_c4_11 lt half) - 1)
+meas tran q_c4_15 find v(xmacro.xarray.xc4_15.q) at=100.5n
+meas tran qb_c4_15 find v(xmacro.xarray.xc4_15.qb) at=100.5n
+let errors = errors + abs((qb_c4_15 gt half) - 1) + abs((q_c4_15 lt half) - 1)
+meas tran q_c5_3 find v(xmacro.xarray.xc5_3.q) at=100.5n
+meas tran qb_c5_3 find v(xmacro.xarray.xc5_3.qb) at=100.5n
+let errors = errors + abs((q_c5_3 gt half) - 1) + abs((qb_c5_3 lt half) - 1)
+meas tran q_c5_7 find v(xmacro.xarray.xc5_7.q) at=100.5n
+meas tran qb_c5_7 find v(xmacro.xarray.xc5_7.qb) at=100.5n
+let errors = errors + abs((qb_c5_7 gt half) - 1) + abs((q_c5_7 lt half) - 1)
+meas tran q_c5_11 find v(xmacro.xarray.xc5_11.q) at=100.5n
+meas tran qb_c5_11 find v(xmacro.xarray.xc5_11.qb) at=100.5n
+let errors = errors + abs((q_c5_11 gt half) - 1) + abs((qb_c5_11 lt half) - 1)
+meas tran q_c5_15 find v(xmacro.xarray.xc5_15.q) at=100.5n
+meas tran qb_c5_15 find v(xmacro.xarray.xc5_15.qb) at=100.5n
+let errors = errors + abs((qb_c5_15 gt half) - 1) + abs((q_c5_15 lt half) - 1)
+meas tran q_c6_3 find v(xmacro.xarray.xc6_3.q) at=100.5n
+meas tran qb_c6_3 find v(xmacro.xarray.xc6_3.qb) at=100.5n
+let errors = errors + abs((q_c6_3 gt half) - 1) + abs((qb_c6_3 lt half) - 1)
+meas tran q_c6_7 find v(xmacro.xarray.xc6_7.q) at=100.5n
+meas tran qb_c6_7 find v(xmacro.xarray.xc6_7.qb) at=100.5n
+let errors = errors + abs((qb_c6_7 gt half) - 1) + abs((q_c6_7 lt half) - 1)
+meas tran q_c6_11 find v(xmacro.xarray.xc6_11.q) at=100.5n
+meas tran qb_c6_11 find v(xmacro.xarray.xc6_11.qb) at=100.5n
+let errors = errors + abs((q_c6_11 gt half) - 1) + abs((qb_c6_11 lt half) - 1)
+meas tran q_c6_15 find v(xmacro.xarray.xc6_15.q) at=100.5n
+meas tran qb_c6_15 find v(xmacro.xarray.xc6_15.qb) at=100.5n
+let errors = errors + abs((qb_c6_15 gt half) - 1) + abs((q_c6_15 lt half) - 1)
+meas tran q_c7_3 find v(xmacro.xarray.xc7_3.q) at=100.5n
+meas tran qb_c7_3 find v(xmacro.xarray.xc7_3.qb) at=100.5n
+let errors = errors + abs((q_c7_3 gt half) - 1) + abs((qb_c7_3 lt half) - 1)
+meas tran q_c7_7 find v(xmacro.xarray.xc7_7.q) at=100.5n
+meas tran qb_c7_7 find v(xmacro.xarray.xc7_7.qb) at=100.5n
+let errors = errors + abs((qb_c7_7 gt half) - 1) + abs((q_c7_7 lt half) - 1)
+meas tran q_c7_11 find v(xmacro.xarray.xc7_11.q) at=100.5n
+meas tran qb_c7_11 find v(xmacro.xarray.xc7_11.qb) at=100.5n
+let errors = errors + abs((q_c7_11 gt half) - 1) + abs((qb_c7_11 lt half) - 1)
+meas tran q_c7_15 find v(xmacro.xarray.xc7_15.q) at=100.5n
+meas tran qb_c7_15 find v(xmacro.xarray.xc7_15.qb) at=100.5n
+let errors = errors + abs((qb_c7_15 gt half) - 1) + abs((q_c7_15 lt half) - 1)
+meas tran q_c8_3 find v(xmacro.xarray.xc8_3.q) at=100.5n
+meas tran qb_c8_3 find v(xmacro.xarray.xc8_3.qb) at=100.5n
+let errors = errors + abs((q_c8_3 gt half) - 1) + abs((qb_c8_3 lt half) - 1)
+meas tran q_c8_7 find v(xmacro.xarray.xc8_7.q) at=100.5n
+meas tran qb_c8_7 find v(xmacro.xarray.xc8_7.qb) at=100.5n
+let errors = errors + abs((qb_c8_7 gt half) - 1) + abs((q_c8_7 lt half) - 1)
+meas tran q_c8_11 find v(xmacro.xarray.xc8_11.q) at=100.5n
+meas tran qb_c8_11 find v(xmacro.xarray.xc8_11.qb) at=100.5n
+let errors = errors + abs((q_c8_11 gt half) - 1) + abs((qb_c8_11 lt half) - 1)
+meas tran q_c8_15 find v(xmacro.xarray.xc8_15.q) at=100.5n
+meas tran qb_c8_15 find v(xmacro.xarray.xc8_15.qb) at=100.5n
+let errors = errors + abs((qb_c8_15 gt half) - 1) + abs((q_c8_15 lt half) - 1)
+meas tran q_c9_3 find v(xmacro.xarray.xc9_3.q) at=100.5n
+meas tran qb_c9_3 find v(xmacro.xarray.xc9_3.qb) at=100.5n
+let errors = errors + abs((q_c9_3 gt half) - 1) + abs((qb_c9_3 lt half) - 1)
+meas tran q_c9_7 find v(xmacro.xarray.xc9_7.q) at=100.5n
+meas tran qb_c9_7 find v(xmacro.xarray.xc9_7.qb) at=100.5n
+let errors = errors + abs((qb_c9_7 gt half) - 1) + abs((q_c9_7 lt half) - 1)
+meas tran q_c9_11 find v(xmacro.xarray.xc9_11.q) at=100.5n
+meas tran qb_c9_11 find v(xmacro.xarray.xc9_11.qb) at=100.5n
+let errors = errors + abs((q_c9_11 gt half) - 1) + abs((qb_c9_11 lt half) - 1)
+meas tran q_c9_15 find v(xmacro.xarray.xc9_15.q) at=100.5n
+meas tran qb_c9_15 find v(xmacro.xarray.xc9_15.qb) at=100.5n
+let errors = errors + abs((qb_c9_15 gt half) - 1) + abs((q_c9_15 lt half) - 1)
+meas tran q_c10_3 find v(xmacro.xarray.xc10_3.q) at=100.5n
+meas tran qb_c10_3 find v(xmacro.xarray.xc10_3.qb) at=100.5n
+let errors = errors + abs((q_c10_3 gt half) - 1) + abs((qb_c10_3 lt half) - 1)
+meas tran q_c10_7 find v(xmacro.xarray.xc10_7.q) at=100.5n
+meas tran qb_c10_7 find v(xmacro.xarray.xc10_7.qb) at=100.5n
+let errors = errors + abs((qb_c10_7 gt half) - 1) + abs((q_c10_7 lt half) - 1)
+meas tran q_c10_11 find v(xmacro.xarray.xc10_11.q) at=100.5n
+meas tran qb_c10_11 find v(xmacro.xarray.xc10_11.qb) at=100.5n
+let errors = errors + abs((q_c10_11 gt half) - 1) + abs((qb_c10_11 lt half) - 1)
+meas tran q_c10_15 find v(xmacro.xarray.xc10_15.q) at=100.5n
+meas tran qb_c10_15 find v(xmacro.xarray.xc10_15.qb) at=100.5n
+let errors = errors + abs((qb_c10_15 gt half) - 1) + abs((q_c10_15 lt half) - 1)
+meas tran q_c11_3 find v(xmacro.xarray.xc11_3.q) at=100.5n
+meas tran qb_c11_3 find v(xmacro.xarray.xc11_3.qb) at=100.5n
+let errors = errors + abs((q_c11_3 gt half) - 1) + abs((qb_c11_3 lt half) - 1)
+meas tran q_c11_7 find v(xmacro.xarray.xc11_7.q) at=100.5n
+meas tran qb_c11_7 find v(xmacro.xarray.xc11_7.qb) at=100.5n
+let errors = errors + abs((qb_c11_7 gt half) - 1) + abs((q_c11_7 lt half) - 1)
+meas tran q_c11_11 find v(xmacro.xarray.xc11_11.q) at=100.5n
+meas tran qb_c11_11 find v(xmacro.xarray.xc11_11.qb) at=100.5n
+let errors = errors + abs((q_c11_11 gt half) - 1) + abs((qb_c11_11 lt half) - 1)
+meas tran q_c11_15 find v(xmacro.xarray.xc11_15.q) at=100.5n
+meas tran qb_c11_15 find v(xmacro.xarray.xc11_15.qb) at=100.5n
+let errors = errors + abs((qb_c11_15 gt half) - 1) + abs((q_c11_15 lt half) - 1)
+meas tran q_c12_3 find v(xmacro.xarray.xc12_3.q) at=100.5n
+meas tran qb_c12_3 find v(xmacro.xarray.xc12_3.qb) at=100.5n
+let errors = errors + abs((q_c12_3 gt half) - 1) + abs((qb_c12_3 lt half) - 1)
+meas tran q_c12_7 find v(xmacro.xarray.xc12_7.q) at=100.5n
+meas tran qb_c12_7 find v(xmacro.xarray.xc12_7.qb) at=100.5n
+let errors = errors + abs((qb_c12_7 gt half) - 1) + abs((q_c12_7 lt half) - 1)
+meas tran q_c12_11 find v(xmacro.xarray.xc12_11.q) at=100.5n
+meas tran qb_c12_11 find v(xmacro.xarray.xc12_11.qb) at=100.5n
+let errors = errors + abs((q_c12_11 gt half) - 1) + abs((qb_c12_11 lt half) - 1)
+meas tran q_c12_15 find v(xmacro.xarray.xc12_15.q) at=100.5n
+meas tran qb_c12_15 find v(xmacro.xarray.xc12_15.qb) at=100.5n
+let errors = errors + abs((qb_c12_15 gt half) - 1) + abs((q_c12_15 lt half) - 1)
+meas tran q_c13_3 find v(xmacro.xarray.xc13_3.q) at=100.5n
+meas tran qb_c13_3 find v(xmacro.xarray.xc13_3.qb) at=100.5n
+let errors = errors + abs((q_c13_3 gt half) - 1) + abs((qb_c13_3 lt half) - 1)
+meas tran q_c13_7 find v(xmacro.xarray.xc13_7.q) at=100.5n
+meas tran qb_c13_7 find v(xmacro.xarray.xc13_7.qb) at=100.5n
+let errors = errors + abs((qb_c13_7 gt half) - 1) + abs((q_c13_7 lt half) - 1)
+meas tran q_c13_11 find v(xmacro.xarray.xc13_11.q) at=100.5n
+meas tran qb_c13_11 find v(xmacro.xarray.xc13_11.qb) at=100.5n
+let errors = errors + abs((q_c13_11 gt half) - 1) + abs((qb_c13_11 lt half) - 1)
+meas tran q_c13_15 find v(xmacro.xarray.xc13_15.q) at=100.5n
+meas tran qb_c13_15 find v(xmacro.xarray.xc13_15.qb) at=100.5n
+let errors = errors + abs((qb_c13_15 gt half) - 1) + abs((q_c13_15 lt half) - 1)
+meas tran q_c14_3 find v(xmacro.xarray.xc14_3.q) at=100.5n
+meas tran qb_c14_3 find v(xmacro.xarray.xc14_3.qb) at=100.5n
+let errors = errors + abs((q_c14_3 gt half) - 1) + abs((qb_c14_3 lt half) - 1)
+meas tran q_c14_7 find v(xmacro.xarray.xc14_7.q) at=100.5n
+meas tran qb_c14_7 find v(xmacro.xarray.xc14_7.qb) at=100.5n
+let errors = errors + abs((qb_c14_7 gt half) - 1) + abs((q_c14_7 lt half) - 1)
+meas tran q_c14_11 find v(xmacro.xarray.xc14_11.q) at=100.5n
+meas tran qb_c14_11 find v(xmacro.xarray.xc14_11.qb) at=100.5n
+let errors = errors + abs((q_c14_11 gt half) - 1) + abs((qb_c14_11 lt half) - 1)
+meas tran q_c14_15 find v(xmacro.xarray.xc14_15.q) at=100.5n
+meas tran qb_c14_15 find v(xmacro.xarray.xc14_15.qb) at=100.5n
+let errors = errors + abs((qb_c14_15 gt half) - 1) + abs((q_c14_15 lt half) - 1)
+meas tran q_c15_0 find v(xmacro.xarray.xc15_0.q) at=100.5n
+meas tran qb_c15_0 find v(xmacro.xarray.xc15_0.qb) at=100.5n
+let errors = errors + abs((qb_c15_0 gt half) - 1) + abs((q_c15_0 lt half) - 1)
+meas tran q_c15_1 find v(xmacro.xarray.xc15_1.q) at=100.5n
+meas tran qb_c15_1 find v(xmacro.xarray.xc15_1.qb) at=100.5n
+let errors = errors + abs((qb_c15_1 gt half) - 1) + abs((q_c15_1 lt half) - 1)
+meas tran q_c15_2 find v(xmacro.xarray.xc15_2.q) at=100.5n
+meas tran qb_c15_2 find v(xmacro.xarray.xc15_2.qb) at=100.5n
+let errors = errors + abs((qb_c15_2 gt half) - 1) + abs((q_c15_2 lt half) - 1)
+meas tran q_c15_3 find v(xmacro.xarray.xc15_3.q) at=100.5n
+meas tran qb_c15_3 find v(xmacro.xarray.xc15_3.qb) at=100.5n
+let errors = errors + abs((qb_c15_3 gt half) - 1) + abs((q_c15_3 lt half) - 1)
+meas tran q_c15_4 find v(xmacro.xarray.xc15_4.q) at=100.5n
+meas tran qb_c15_4 find v(xmacro.xarray.xc15_4.qb) at=100.5n
+let errors = errors + abs((qb_c15_4 gt half) - 1) + abs((q_c15_4 lt half) - 1)
+meas tran q_c15_5 find v(xmacro.xarray.xc15_5.q) at=100.5n
+meas tran qb_c15_5 find v(xmacro.xarray.xc15_5.qb) at=100.5n
+let errors = errors + abs((qb_c15_5 gt half) - 1) + abs((q_c15_5 lt half) - 1)
+meas tran q_c15_6 find v(xmacro.xarray.xc15_6.q) at=100.5n
+meas tran qb_c15_6 find v(xmacro.xarray.xc15_6.qb) at=100.5n
+let errors = errors + abs((qb_c15_6 gt half) - 1) + abs((q_c15_6 lt half) - 1)
+meas tran q_c15_7 find v(xmacro.xarray.xc15_7.q) at=100.5n
+meas tran qb_c15_7 find v(xmacro.xarray.xc15_7.qb) at=100.5n
+let errors = errors + abs((qb_c15_7 gt half) - 1) + abs((q_c15_7 lt half) - 1)
+meas tran q_c15_8 find v(xmacro.xarray.xc15_8.q) at=100.5n
+meas tran qb_c15_8 find v(xmacro.xarray.xc15_8.qb) at=100.5n
+let errors = errors + abs((qb_c15_8 gt half) - 1) + abs((q_c15_8 lt half) - 1)
+meas tran q_c15_9 find v(xmacro.xarray.xc15_9.q) at=100.5n
+meas tran qb_c15_9 find v(xmacro.xarray.xc15_9.qb) at=100.5n
+let errors = errors + abs((qb_c15_9 gt half) - 1) + abs((q_c15_9 lt half) - 1)
+meas tran q_c15_10 find v(xmacro.xarray.xc15_10.q) at=100.5n
+meas tran qb_c15_10 find v(xmacro.xarray.xc15_10.qb) at=100.5n
+let errors = errors + abs((qb_c15_10 gt half) - 1) + abs((q_c15_10 lt half) - 1)
+meas tran q_c15_11 find v(xmacro.xarray.xc15_11.q) at=100.5n
+meas tran qb_c15_11 find v(xmacro.xarray.xc15_11.qb) at=100.5n
+let errors = errors + abs((qb_c15_11 gt half) - 1) + abs((q_c15_11 lt half) - 1)
+meas tran q_c15_12 find v(xmacro.xarray.xc15_12.q) at=100.5n
+meas tran qb_c15_12 find v(xmacro.xarray.xc15_12.qb) at=100.5n
+let errors = errors + abs((qb_c15_12 gt half) - 1) + abs((q_c15_12 lt half) - 1)
+meas tran q_c15_13 find v(xmacro.xarray.xc15_13.q) at=100.5n
+meas tran qb_c15_13 find v(xmacro.xarray.xc15_13.qb) at=100.5n
+let errors = errors + abs((qb_c15_13 gt half) - 1) + abs((q_c15_13 lt half) - 1)
+meas tran q_c15_14 find v(xmacro.xarray.xc15_14.q) at=100.5n
+meas tran qb_c15_14 find v(xmacro.xarray.xc15_14.qb) at=100.5n
+let errors = errors + abs((qb_c15_14 gt half) - 1) + abs((q_c15_14 lt half) - 1)
+meas tran q_c15_15 find v(xmacro.xarray.xc15_15.q) at=100.5n
+meas tran qb_c15_15 find v(xmacro.xarray.xc15_15.qb) at=100.5n
+let errors = errors + abs((qb_c15_15 gt half) - 1) + abs((q_c15_15 lt half) - 1)
+
 * BITLINE DIFFERENTIAL AT SENSE ENABLE
+* on every selected column of every read, signed so that a read in the
+* wrong direction counts as negative
 let dv_bl = 10
 let dv_inp = 10
 meas tran tsae_1 when v(xmacro.sae)=half rise=1 td=40n
-meas tran bl_1 find v(xmacro.bl15) at=$&tsae_1
-meas tran blb_1 find v(xmacro.blb15) at=$&tsae_1
-meas tran inp_1 find v(xmacro.xslice3.inp) at=$&tsae_1
-meas tran inn_1 find v(xmacro.xslice3.inn) at=$&tsae_1
-let dv = abs(bl_1 - blb_1)
-let dv_bl = dv_bl - (dv_bl - dv)*(dv lt dv_bl)
-let dv = abs(inp_1 - inn_1)
-let dv_inp = dv_inp - (dv_inp - dv)*(dv lt dv_inp)
 let sae_1 = tsae_1 - 40e-9
-meas tran tsae_3 when v(xmacro.sae)=half rise=1 td=80n
-meas tran bl_3 find v(xmacro.bl11) at=$&tsae_3
-meas tran blb_3 find v(xmacro.blb11) at=$&tsae_3
-meas tran inp_3 find v(xmacro.xslice2.inp) at=$&tsae_3
-meas tran inn_3 find v(xmacro.xslice2.inn) at=$&tsae_3
-let dv = abs(bl_3 - blb_3)
+meas tran bl_1_0 find v(xmacro.bl3) at=$&tsae_1
+meas tran blb_1_0 find v(xmacro.blb3) at=$&tsae_1
+meas tran inp_1_0 find v(xmacro.xslice0.inp) at=$&tsae_1
+meas tran inn_1_0 find v(xmacro.xslice0.inn) at=$&tsae_1
+let dv = 1*(bl_1_0 - blb_1_0)
 let dv_bl = dv_bl - (dv_bl - dv)*(dv lt dv_bl)
-let dv = abs(inp_3 - inn_3)
+let dv = 1*(inp_1_0 - inn_1_0)
 let dv_inp = dv_inp - (dv_inp - dv)*(dv lt dv_inp)
+meas tran bl_1_1 find v(xmacro.bl7) at=$&tsae_1
+meas tran blb_1_1 find v(xmacro.blb7) at=$&tsae_1
+meas tran inp_1_1 find v(xmacro.xslice1.inp) at=$&tsae_1
+meas tran inn_1_1 find v(xmacro.xslice1.inn) at=$&tsae_1
+let dv = 1*(bl_1_1 - blb_1_1)
+let dv_bl = dv_bl - (dv_bl - dv)*(dv lt dv_bl)
+let dv = 1*(inp_1_1 - inn_1_1)
+let dv_inp = dv_inp - (dv_inp - dv)*(dv lt dv_inp)
+meas tran bl_1_2 find v(xmacro.bl11) at=$&tsae_1
+meas tran blb_1_2 find v(xmacro.blb11) at=$&tsae_1
+meas tran inp_1_2 find v(xmacro.xslice2.inp) at=$&tsae_1
+meas tran inn_1_2 find v(xmacro.xslice2.inn) at=$&tsae_1
+let dv = 1*(bl_1_2 - blb_1_2)
+let dv_bl = dv_bl - (dv_bl - dv)*(dv lt dv_bl)
+let dv = 1*(inp_1_2 - inn_1_2)
+let dv_inp = dv_inp - (dv_inp - dv)*(dv lt dv_inp)
+meas tran bl_1_3 find v(xmacro.bl15) at=$&tsae_1
+meas tran blb_1_3 find v(xmacro.blb15) at=$&tsae_1
+meas tran inp_1_3 find v(xmacro.xslice3.inp) at=$&tsae_1
+meas tran inn_1_3 find v(xmacro.xslice3.inn) at=$&tsae_1
+let dv = 1*(bl_1_3 - blb_1_3)
+let dv_bl = dv_bl - (dv_bl - dv)*(dv lt dv_bl)
+let dv = 1*(inp_1_3 - inn_1_3)
+let dv_inp = dv_inp - (dv_inp - dv)*(dv lt dv_inp)
+meas tran tsae_3 when v(xmacro.sae)=half rise=1 td=80n
 let sae_3 = tsae_3 - 80e-9
+meas tran bl_3_0 find v(xmacro.bl3) at=$&tsae_3
+meas tran blb_3_0 find v(xmacro.blb3) at=$&tsae_3
+meas tran inp_3_0 find v(xmacro.xslice0.inp) at=$&tsae_3
+meas tran inn_3_0 find v(xmacro.xslice0.inn) at=$&tsae_3
+let dv = -1*(bl_3_0 - blb_3_0)
+let dv_bl = dv_bl - (dv_bl - dv)*(dv lt dv_bl)
+let dv = -1*(inp_3_0 - inn_3_0)
+let dv_inp = dv_inp - (dv_inp - dv)*(dv lt dv_inp)
+meas tran bl_3_1 find v(xmacro.bl7) at=$&tsae_3
+meas tran blb_3_1 find v(xmacro.blb7) at=$&tsae_3
+meas tran inp_3_1 find v(xmacro.xslice1.inp) at=$&tsae_3
+meas tran inn_3_1 find v(xmacro.xslice1.inn) at=$&tsae_3
+let dv = -1*(bl_3_1 - blb_3_1)
+let dv_bl = dv_bl - (dv_bl - dv)*(dv lt dv_bl)
+let dv = -1*(inp_3_1 - inn_3_1)
+let dv_inp = dv_inp - (dv_inp - dv)*(dv lt dv_inp)
+meas tran bl_3_2 find v(xmacro.bl11) at=$&tsae_3
+meas tran blb_3_2 find v(xmacro.blb11) at=$&tsae_3
+meas tran inp_3_2 find v(xmacro.xslice2.inp) at=$&tsae_3
+meas tran inn_3_2 find v(xmacro.xslice2.inn) at=$&tsae_3
+let dv = -1*(bl_3_2 - blb_3_2)
+let dv_bl = dv_bl - (dv_bl - dv)*(dv lt dv_bl)
+let dv = -1*(inp_3_2 - inn_3_2)
+let dv_inp = dv_inp - (dv_inp - dv)*(dv lt dv_inp)
+meas tran bl_3_3 find v(xmacro.bl15) at=$&tsae_3
+meas tran blb_3_3 find v(xmacro.blb15) at=$&tsae_3
+meas tran inp_3_3 find v(xmacro.xslice3.inp) at=$&tsae_3
+meas tran inn_3_3 find v(xmacro.xslice3.inn) at=$&tsae_3
+let dv = -1*(bl_3_3 - blb_3_3)
+let dv_bl = dv_bl - (dv_bl - dv)*(dv lt dv_bl)
+let dv = -1*(inp_3_3 - inn_3_3)
+let dv_inp = dv_inp - (dv_inp - dv)*(dv lt dv_inp)
 
 * ACCESS TIME AND READ ENERGY
 let t_clk_q = 0

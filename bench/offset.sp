@@ -1,10 +1,8 @@
 Kilrow sense amplifier offset at the bitlines of column 15
 
-* SUPPLY AND BIAS
+* SUPPLY
 vdd vdd 0 {vdd}
 .csparam vddc={vdd}
-ibn vdd vbn 2u
-xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * COLUMN 15
 * Wordlines all low. Row 15 holds the critical cell and the other fifteen
@@ -48,9 +46,9 @@ cblb blb 0 5f
 
 * DUMMY COLUMNS
 * the three unselected mux inputs, precharged and floating
-xpd0 pch_b bld0 blbd0 vdd kr_precharge
-xpd1 pch_b bld1 blbd1 vdd kr_precharge
-xpd2 pch_b bld2 blbd2 vdd kr_precharge
+xpd0 pch_off bld0 blbd0 vdd kr_precharge
+xpd1 pch_off bld1 blbd1 vdd kr_precharge
+xpd2 pch_off bld2 blbd2 vdd kr_precharge
 cbld0 bld0 0 5f
 cblbd0 blbd0 0 5f
 cbld1 bld1 0 5f
@@ -59,105 +57,233 @@ cbld2 bld2 0 5f
 cblbd2 blbd2 0 5f
 
 * PRECHARGE, MUX, WRITE DRIVER
-* Precharge is off for the whole read: the bench sources set the bitlines.
-vpch pch_b 0 {vdd}
-xpb pch_b bl blb vdd kr_precharge
-xpl pch_b dl dlb vdd kr_precharge
+* Precharge is off for the whole run: the bench sources set the bitlines.
+vpch pch_off 0 {vdd}
+xpb pch_off bl blb vdd kr_precharge
+xpl pch_off dl dlb vdd kr_precharge
 xmux bld0 blbd0 bld1 blbd1 bld2 blbd2 bl blb dl dlb 0 0 0 vdd vdd 0 kr_colmux
 xwd 0 0 dl dlb vdd 0 kr_write_driver
 
 * BITLINE DIFFERENTIAL
-* 5 kOhm source impedance on each line stands in for the column's own
-* drive, so kickback from the amplifier reaches the bitlines as in a read
-vbl srcp 0 {vdd-0.05}
-vblb srcn 0 {vdd-0.05}
+* Each line is the common mode plus half the differential. The control
+* section writes the PWL corners, one edge in the low phase of every read,
+* so each level change is a breakpoint. The PWL levels carry 0.1 V of the
+* common mode, because ngspice reads a negative number inside an alter
+* vector as a subtraction from the one before. 5 kOhm on each line stands
+* in for the column's own drive.
+vcm cm 0 {vdd-0.15}
+vbl srcp cm pwl(0 0.1 1 0.1)
+vblb srcn cm pwl(0 0.1 1 0.1)
 rbl srcp bl 5k
 rblb srcn blb 5k
 
-* SLICE
-.include $ROOT/spice/kr_sense_slice.spice
-* cut gates on, inject gates off, followers off, bus parked at VSS
-xs dl dlb vdd vdd 0 0 0 0 0 0 vbn 0 sae dout vdd 0 kr_sense_slice
-
 * SENSE ENABLE
-vsae saein 0 pulse(0 {vdd} 0.3n 100p 100p 4n 8n)
-xsae saein 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2
+* The chip's timing block fires SAE from the bench clock into the four
+* slices and the SAE wire inside the block, as in the macro.
+vclk clk_source 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+xclk clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
+vrwe rwe 0 0
+xtiming clk rwe sae pch_b wl_en wde vdd 0 kr_timing
 
-* OUTPUT LOAD
-xdl dout 0 0 vdd vdd doutl sky130_fd_sc_hd__buf_2
-cdout dout 0 10f
+* STEP WINDOW
+* The strobe drives nothing. Its corners, repeated every cycle, are the
+* edges of the step window 1.5 to 6.5 ns after CLK rises, so the stops
+* there land on breakpoints.
+vstrobe strobe 0 pwl(0 0 11.5n 0 16.5n 0 20n 0) r=0
+rstrobe strobe 0 1k
 
-* SR latch starts at DOUT low in every read
-.ic v(xs.xsa.q)=0 v(xs.xsa.qb)={vdd}
+* SLICES
+* Mission mode: cut gates on until SAE, inject gates off, VBN low so the
+* followers are off, bus parked at VSS. Slice 0 reads column 15, and the
+* other three load SAE with their inputs at the common mode.
+xs0 dl dlb vdd vdd 0 0 0 0 0 0 0 0 sae dout vdd 0 kr_sense_slice
+xs1 cm_1 cm_1 vdd vdd 0 0 0 0 0 0 0 0 sae dout1 vdd 0 kr_sense_slice
+xs2 cm_2 cm_2 vdd vdd 0 0 0 0 0 0 0 0 sae dout2 vdd 0 kr_sense_slice
+xs3 cm_3 cm_3 vdd vdd 0 0 0 0 0 0 0 0 sae dout3 vdd 0 kr_sense_slice
+rcm1 cm cm_1 5k
+rcm2 cm cm_2 5k
+rcm3 cm cm_3 5k
 
-.save v(sae) v(dout) v(xs.xsa.outn) v(xs.xsa.outp)
+* OUTPUT LOADS
+xdl0 dout 0 0 vdd vdd doutl0 sky130_fd_sc_hd__buf_2
+xdl1 dout1 0 0 vdd vdd doutl1 sky130_fd_sc_hd__buf_2
+xdl2 dout2 0 0 vdd vdd doutl2 sky130_fd_sc_hd__buf_2
+xdl3 dout3 0 0 vdd vdd doutl3 sky130_fd_sc_hd__buf_2
+cdout0 dout 0 10f
+cdout1 dout1 0 10f
+cdout2 dout2 0 10f
+cdout3 dout3 0 10f
+
+.save v(sae) v(dout)
+* KLU gives the same decisions as the default solver here, in less time.
+.option klu
+.tran 10n 400n
 
 .control
 set num_threads=1
-let vcm = vddc - 0.05
+
+* SCHEDULE
+* Read k has its level edge at 20k + 1 ns and CLK rising at 20k + 10 ns, and
+* DOUT is taken at 20k + 19 ns. Two warm-up reads at +60 and -60 mV come
+* first, because the first read after the operating point decides apart
+* from later ones, then the 13 halvings and four repeat reads at 1 mV.
+let reads = 19
+let halvings = 13
+let half = vector(reads) * 0
 let lo = -0.064
 let hi = 0.064
-let step = 0
+let offset = 0
 let faults = 0
-let slow = 0
+let misses = 0
+let wopen = 1.5n
+let wclose = 6.5n
+let halfvdd = vddc / 2
+let side = 1
+* the two saved vectors are debug entries 1 and 2, so stops count from 3
+let stopnumber = 2
 
-* BINARY SEARCH
-* DOUT is 1 when INP is above INN, so a 1 moves the upper bound down. The
-* last reads sit within microvolts of the trip point and may still be
-* regenerating at the sample time, so the latch sign decides and DOUT is
-* checked only on reads that have resolved to the rails.
-while step < 13
-  let mid = (lo + hi) / 2
-  let vp = vcm + mid / 2
-  let vn = vcm - mid / 2
-  alter vbl dc = $&vp
-  alter vblb dc = $&vn
-  tran 10p 3.5n
-  let vdout = -1
-  let vout = -1
-  let voutb = -1
-  meas tran vdout find v(dout) at=3.4n
-  meas tran vout find v(xs.xsa.outp) at=3.4n
-  meas tran voutb find v(xs.xsa.outn) at=3.4n
-  if vdout < -0.5 | vout < -0.5 | voutb < -0.5
-    echo "read $&step: a measure is missing"
-    let faults = faults + 1
+let k = 0
+while k < reads
+
+  * LEVEL OF THIS READ
+  if k = 0
+    let dv = 0.06
   end
-  let split = vout - voutb
-  if abs(split) < 0.1
-    echo "read $&step: latch undecided"
-    let faults = faults + 1
+  if k = 1
+    let dv = -0.06
   end
-  if abs(split) < 0.9 * vddc
-    let slow = slow + 1
+  if k >= 2 & k < 2 + halvings
+    let dv = (lo + hi) / 2
   end
-  if split > 0
-    if abs(split) > 0.9 * vddc & vdout < 0.5 * vddc
-      echo "read $&step: DOUT disagrees with the latch"
-      let faults = faults + 1
+  if k = 2 + halvings
+    let offset = (lo + hi) / 2
+  end
+  if k >= 2 + halvings
+    let dv = offset + 0.001 * side
+    let side = -side
+  end
+  let half[k] = dv / 2
+
+  * PWL CORNERS
+  * Corners before this read keep their levels and later ones hold the new
+  * one, so an edge that has already passed never moves.
+  let j = 0
+  let level = 0
+  set cornerp = ( 0 0.1 )
+  set cornern = ( 0 0.1 )
+  while j < reads
+    let tstart = 20n * j + 1n
+    let tend = tstart + 0.1n
+    let before = level
+    if j <= k
+      let level = half[j]
     end
-    let hi = mid
+    let pold = 0.1 + before
+    let pnow = 0.1 + level
+    let nold = 0.1 - before
+    let nnow = 0.1 - level
+    set cornerp = ( $cornerp $&tstart $&pold $&tend $&pnow )
+    set cornern = ( $cornern $&tstart $&nold $&tend $&nnow )
+    let j = j + 1
+  end
+  alter @vbl[pwl] = [ $cornerp ]
+  alter @vblb[pwl] = [ $cornern ]
+
+  * READ
+  * Tolerances are tight from just before SAE until DOUT is latched. Each
+  * stop is deleted once met, because a condition on time stays true. The
+  * window stops sit 1 ps ahead of the strobe corners and must land within
+  * 2 ps. DOUT may be taken up to 1 ns late, before CLK falls.
+  let rise = 20n * k + 10n
+  let topen = rise + wopen - 1p
+  let tclose = rise + wclose - 1p
+  let tsample = rise + 9n
+  stop when time ge $&topen
+  if k = 0
+    run
   else
-    if abs(split) > 0.9 * vddc & vdout > 0.5 * vddc
-      echo "read $&step: DOUT disagrees with the latch"
+    resume
+  end
+  let stopnumber = stopnumber + 1
+  delete $&stopnumber
+  let late = time[length(time)-1] - topen
+  option reltol=1e-4
+  stop when time ge $&tclose
+  resume
+  let stopnumber = stopnumber + 1
+  delete $&stopnumber
+  if time[length(time)-1] - tclose > late
+    let late = time[length(time)-1] - tclose
+  end
+  option reltol=1e-3
+  stop when time ge $&tsample
+  resume
+  let stopnumber = stopnumber + 1
+  delete $&stopnumber
+  if late > 2p | time[length(time)-1] - tsample > 1n
+    echo "read $&k: a stop landed late"
+    let faults = faults + 1
+    break
+  end
+  let vdout = v(dout)[length(time)-1]
+  let bit = 0
+  if vdout > halfvdd
+    let bit = 1
+  end
+  if abs(vdout - halfvdd) < 0.2 * vddc
+    echo "read $&k: DOUT at $&vdout V is neither 0 nor 1"
+    let faults = faults + 1
+  end
+
+  * DECISION
+  if k < 2
+    if bit <> (dv > 0)
+      echo "warm-up read $&k: DOUT $&bit at $&dv V"
       let faults = faults + 1
     end
-    let lo = mid
   end
-  destroy all
-  let step = step + 1
+  if k = 1
+    let tsae = -1
+    let tdout = -1
+    meas tran tsae when v(sae)=$&halfvdd rise=1 from=$&rise to=$&tsample
+    meas tran tdout when v(dout)=$&halfvdd fall=1 from=$&rise to=$&tsample
+    if tsae < 0 | tdout < 0
+      echo "warm-up: a window measure is missing"
+      let faults = faults + 1
+    end
+    if tsae - rise - 0.3n < wopen | tdout - rise + 0.2n > wclose
+      echo "warm-up: SAE and DOUT do not fit the step window"
+      let faults = faults + 1
+    end
+  end
+  if k >= 2 & k < 2 + halvings
+    if bit
+      let hi = dv
+    else
+      let lo = dv
+    end
+  end
+  if k >= 2 + halvings
+    if bit <> (dv > offset)
+      echo "repeat read $&k at $&dv V: DOUT $&bit does not repeat"
+      let misses = misses + 1
+    end
+  end
+  let k = k + 1
 end
 
 * RESULT
+* A repeat read that disagrees is counted, not voided: the latch can favour
+* its last decision by a millivolt or two, which the halvings then straddle.
 * A bracket that still touches either end means no flip inside the range.
 if lo <= -0.064 | hi >= 0.064
   echo "offset outside plus and minus 64 mV"
   let faults = faults + 1
 end
-echo "reads not resolved to the rails: $&slow"
 if faults = 0
-  let vos_mv = 1000 * (lo + hi) / 2
-  print vos_mv
+  let vos_mv = 1000 * offset
+  let repeat_misses = misses
+  print vos_mv repeat_misses
 else
   echo "offset search void: $&faults faults"
 end

@@ -29,6 +29,58 @@ Read path timing
   -40 C, the only case below the 150 mV target, with no bit error in any
   of the 20 cases. That case is still open.
 
+The notes below are on the second timing block, which closes the wordline
+from read stacks and fires SAE from a replica of the wordline's falling
+edge. Scratch figures come from a copy of the column bench with the timing
+block on its own supply and more nodes saved, run by ``signoff sim`` on a
+scratch configuration at the five corners.
+
+- The first cut's window gave 175 to 691 mV across the corners, and WL
+  fell 0.22 ns after SAE at sf_cold. Cause: most of the delay from GO to
+  the close tap was plain logic, and SAE came two gates after its tap
+  while the wordline needed seven. Fix: the close gate and the WL_EN
+  pull-down became read stacks too, and SAE waits for a replica of the
+  decoder's falling path.
+- One tracking stage with a 1 x 1 um load, started by GO, fired SAE 0.45
+  and 0.79 ns before WL fell at sf_cold and fs_cold (scratch column deck).
+  Cause: the close tap rose before the replica wordline had risen, so the
+  SAE gate saw a low replica and fired. Fix: a "seen" node that the replica
+  wordline sets and GO clears, in the SAE gate.
+- The first "seen" node kept SAE high from the clock edge at sf_cold and
+  ss_cold. Cause: its keeper NMOS held the node at 0.52 V against the
+  precharge PMOS through the low phase. Fix: the keeper is in series with
+  a device gated by GO, so it is off while the node precharges.
+- With one bare stack started by GO, the wordline never opened at
+  sf_cold (10 bit errors) and read late at tt (3 errors). Cause: the stack
+  discharged before WL_EN had risen. Starting the stack from the replica
+  wordline instead made the window the stack plus the whole falling path,
+  939 mV at tt and 1296 mV at sf_cold, because the decoder took 0.5 ns
+  from WL_EN to WL falling. Fix: the tracking stack is driven by WL_EN and
+  precharged by GO, with a keeper, so CLOSE holds until the clock falls,
+  and the decoder's falling path was sized up (its WL_EN PMOS, predecoder
+  inverter, final NAND and wordline driver).
+- With two tracking stacks (three close and six enable stacks) the
+  column deck gave 326 to 663 mV across the five corners on the schematic
+  slice, and with three (four close, eight enable) 293 to 417 mV. On the
+  drawn slice the SAE line carries about 24 fF a slice, so the 0.84 um SAE
+  driver took 2.5 ns to rise at ss_cold, and the first crossing run on the
+  drawn slice gave 7.91 ns CLK to DOUT at ss, 1.62 V and -40 C. Fix: a
+  3.36 um driver behind a wider NAND.
+- Three stacks left 136 mV at INP for fs at 1.62 V and 125 C, the weakest
+  cell of the ranges (a single stack reads 17 uA there against 48 uA at
+  tt). Two stacks gave 141 mV. Fix: a 0.84 x 0.8 um MOS load on the
+  tracking node, which adds the same swing at every corner, gave 176 mV
+  (``signoff sim`` of the column bench on a copy of tools/crossings.toml).
+- With that load, ``make crossings JOBS=2`` on the drawn slice gave no bit
+  error in any of the 20 cases and 176 to 454 mV on the bitline, with INP
+  within 5 mV of it, so every case meets the 150 mV target. The sf case at
+  1.62 V and -40 C, open after the first cut at 100 mV, now has 382 mV at
+  INP. The weakest case is fs at 1.62 V and 125 C (176 mV), and the
+  slowest access 6.73 ns for ss at 1.62 V and -40 C. At the five corners
+  the macro bench gives 198 mV (fs_cold) to 403 mV (sf_cold), a spread of
+  2.04 to 1, against 175 to 691 mV in the first cut
+  (``signoff sim signoff/kilrow.toml macro -j 2``).
+
 Test port
 ---------
 
@@ -134,6 +186,139 @@ Energy
   address settle chain's PMOS from 0.84 to 0.42 um. The timing block alone
   fell from 0.92 to 0.77 pJ with its PCH_B load cut from 60 to 35 fF.
 
+  Attempt 2: the second timing block, with the clock buffer at half width,
+  narrower write enable and PCH_B drivers, four address settle stages in
+  place of six, the eight-stage precharge delay replaced by the wordline
+  replica, and no equaliser in the precharge blocks (PCH_B gate load from
+  about 32 to 21 fF). In the scratch column deck at tt the timing block
+  fell from 0.72 to 0.62 pJ in one read, with 160 fJ of it on PCH_B,
+  123 fJ on WL_EN and 82 fJ on SAE, before the SAE driver was widened for
+  the drawn slice. The whole read stayed above the limit: 3.03 pJ at tt on
+  the schematic slice (sense 1.12, periphery 1.00, logic 0.47, array
+  0.40; macro bench on a copy with waveforms), and 6.22 pJ on the drawn
+  slice (``signoff sim signoff/kilrow.toml macro``), where the sense supply
+  takes 3.97 pJ. On the drawn slice the timing block takes 0.97 pJ, 454 fJ
+  of it on SAE, because the extracted slice puts about 24 fF of wire on
+  SAE (8 fF of it to BUS and 8 fF to VBN), and the sense supply draws
+  0.44 to 0.72 mA for about 2 ns at each SAE edge (column bench on a copy
+  with the timing block split by section, drawn slice, tt). The
+  amplifiers' own reset takes about 0.54 pJ of the sense share at clock
+  fall and 0.46 pJ at SAE on the schematic slice, so the row cannot be met
+  from the timing block alone. Open.
+
+Macro bench coverage
+--------------------
+
+The macro bench takes dv at SAE on the four selected columns of every read
+of its pattern, signed by the data expected, and reports the worst as
+dv_bl_mv with the same figure at INP beside it. At the end of the run it
+checks q and qb of all 76 simulated cells against the pattern, so a flipped
+half-selected cell or a write into the wrong row counts as bit errors, and
+its last two reads are the same cell of row 0, back to back.
+
+- Row 0 read less than row 15 (140 against 175 mV at fs_cold in the first
+  cut). On the second timing block the six reads at tt gave 353 to
+  477 mV, lowest on pattern read 3 (row 0) and read 8, the two reads that
+  follow a read of the opposite data (macro bench on a copy with waveforms,
+  ``signoff sim`` at tt and fs_cold). Cause: DIN changes at every rising
+  edge, reads too, and the write driver had its data NMOS next to the data
+  line. Turning it on shared the line with the stack's middle node and
+  coupled its gate, so DL and DLB stood 25 to 40 mV apart before the
+  wordline rose, against the read in read 3 (+40 mV) and with it in read 2
+  (+31 mV). Which way the step goes depends on the data and on whether the
+  last cycle was a write. Fix: the WDE device sits next to the line and
+  the data device below it. The offset before the wordline rises is now
+  below 1 mV, and the reads span 396 to 429 mV at tt and 252 to 302 mV at
+  fs_cold. What is left follows the wordline width, which differs by up to
+  0.1 ns from read to read as the WL_EN pulse changes shape.
+- With the amplifier isolated at SAE, the selected bitlines stay flat after
+  SAE apart from a common step of 60 to 90 mV up as the cut gates open
+  (same runs, and the macro bench at tt on the drawn slice, where the six
+  reads span 289 to 317 mV). The first cut's pull-down of 200 to 340 mV is
+  gone.
+- The decoder bench (bench/decoder.sp, ``make decoder``) opens each of the
+  sixteen wordlines in turn in reads, with the rows ordered so that most
+  address bits toggle, and checks that no other wordline passes a quarter
+  of VDD. It also takes the margin of WL_EN over the last changing decoder
+  input, both from CLK. ``make decoder JOBS=2`` gave 0 errors and a margin
+  of 69.8 % at ss_cold and 80.3 % at ff_hot.
+- The cell bench (bench/cell_margin.sp, ``make cell-margin``) gives the
+  read margin from the N-curve of the low storage node, wordline on and
+  both bitlines at VDD, and the write margin as the bitline level at which
+  the cell flips. Each sample draws four cells, one for each side of each
+  margin. ``make cell-margin JOBS=2`` (five samples at each corner) gave a
+  worst read margin of 267 mV at sf_cold and a worst write margin of
+  391 mV at fs_cold, as the corner labels predict.
+
+Standby current
+---------------
+
+- standby_current counted 76 of the 256 latches, because the cells outside
+  the critical row and columns are pass devices alone. Fix: the standby
+  bench includes spice/kr_array_full.spice, which tools/gen_array.py
+  writes with all 256 cells in full, and starts each of them from .ic. At
+  tt it gives 39.3 nA from every supply and pin (``signoff sim
+  signoff/kilrow.toml standby --corner tt``, 3 minutes of CPU), of which
+  the array is 5.3 nA, the periphery 18.5 nA, the sense slices 6.9 nA and
+  the logic 2.5 nA.
+- ``make standby-corners JOBS=2`` runs the same bench at every corner
+  (3.4 to 6.5 minutes of CPU a corner). Currents are in nA, from a
+  transient 2 to 3 us after the last access, all 256 cells full:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - total
+       - array
+       - periphery
+       - sense
+       - logic
+       - VDD5
+     * - tt
+       - 42.4
+       - 5.0
+       - 18.2
+       - 11.6
+       - 1.5
+       - 0.15
+     * - ss_cold
+       - 5.0
+       - 2.0
+       - 0.3
+       - 1.5
+       - 1.1
+       - 0.09
+     * - ff_hot
+       - 29100
+       - 2340
+       - 15500
+       - 6700
+       - 141
+       - 8.8
+     * - fs_cold
+       - 6.0
+       - 2.0
+       - 0.6
+       - 1.9
+       - 1.1
+       - 0.23
+     * - sf_cold
+       - 7.8
+       - 3.0
+       - 0.6
+       - 1.7
+       - 2.3
+       - 0.09
+
+  The total also counts the test pins. The tt figure is 3 nA above the
+  first run because the sense slice changed between the two. At ff_hot the
+  periphery leads. An operating point of the decoder and the timing block
+  alone (scratch deck, ff, 1.98 V, 125 C, WL_EN low) gives 10.0 uA in the
+  decoder, against 6.4 uA before its falling path was sized up, and
+  2.4 uA in the timing block, against 2.8 uA in the first cut. The
+  specification holds standby at tt only, so this is recorded, not a row.
+
 Simulation time
 ---------------
 
@@ -147,3 +332,126 @@ Simulation time
   grows faster than the device count (600 nfet_01v8 alone took 7 s), so
   the benches keep their decks small where the specification allows and
   put no more in the macro deck than the whole circuit needs.
+
+Drawn slice
+-----------
+
+The slice is drawn by ``layout/kr_sense_slice.py`` (``make layout``) as an
+NMOS row along VSS and a PMOS row along VDD, each inside its own tap ring,
+with two met2 channels between them. Every terminal reaches its row's
+channel on a met1 stub, and a net that both rows use crosses between the
+channels on a met3 link. The slice is placed as a mirror image about the
+amplifier's axis, and the pairs that set the offset (INP and INN, dp and
+dn, outp and outn, q and qb, DL and DLB, TIP and TIN) sit on mirrored
+tracks between shields tied to the rows' rings. The input pair is a cross
+quad in two diffusion rows with a shorted dummy at each end of each row.
+The four followers sit in two deep n-wells, each in its own p-well hole
+with a p-tap ring strapped to its source. ``kr_sense_quad`` abuts four
+slices, whose rails, shields and shared tracks (TIP, TIN, VBN, BUS, SAE)
+run to the slice edges. DRC (KLayout and Magic) and LVS are clean for
+both cells (``signoff run signoff/kr_sense_slice.toml --only drc,lvs``),
+and ``tests/test_layout.py`` checks that the pair nets' terminals are
+mirror images.
+
+The figures below are from the extracted slice at tt unless a corner is
+named, each from the run given in the notes that follow.
+
+================================  ===============  ============
+figure                            drawn slice      schematic
+================================  ===============  ============
+slice size                        92.2 x 40.3 um
+offset sigma, 40 samples          4.48 mV          4.72 mV
+offset mean, 40 samples           -3.27 mV
+CLK to DOUT, column bench         4.82 ns          2.57 ns
+CLK to DOUT, column, ss_cold      7.91 ns          4.05 ns
+dv at SAE, column bench           249 mV           411 mV
+DL1 step, observe bench           0.006 mV         0.028 mV
+================================  ===============  ============
+
+The offset rows come from ``signoff sim signoff/kr_sense_slice.toml
+offset --corner tt`` (out folder ``build/runs/layout/offset_40``, 17 CPU
+minutes). The schematic's 4.72 mV is the first cut's figure, taken on
+the earlier offset deck.
+
+- The shorted dummies were kept by LVS while their gates were on VSS,
+  since only a device whose gate, source and drain share one net is
+  dropped. Fix: each dummy's gate is strapped to its own outer region,
+  which is strapped to the tail.
+- Magic counts a p-tap as p-diffusion for the poly contact spacing of
+  0.235 um (licon.9), which the first ring and the gap after each gate
+  contact broke. Fix: 320 nm from a gate contact to the next diffusion,
+  and 235 nm from every poly contact to the rings.
+- The first full slice (one input pair row AABBBBAA, one track a net,
+  the gate control at the left end and the SAE buffer at the right end)
+  gave a systematic offset of +16.2 mV at tt with no mismatch, against
+  0.008 mV for the schematic (``signoff sim signoff/kr_sense_slice.toml
+  offset --corner tt --samples 0``, out folders
+  ``build/runs/layout/offset_nominal`` and
+  ``offset_nominal_schematic``). With every parasitic capacitor removed
+  from the extracted netlist the offset was 0, and with every coupling
+  capacitor moved to ground it was still 16.2 mV, so the cause was the
+  unequal load of the two halves (INP 17.6 fF against INN 14.5 fF, DL
+  15.2 fF against DLB 7.7 fF). Fix: the mirrored placement, the cross
+  quad, the shielded pair tracks and mirrored links. INP and INN now
+  carry 18.3 and 18.5 fF of wiring, DL and DLB 9.0 and 8.8 fF.
+- The remaining systematic offset is -5.2 mV at tt with no mismatch
+  (scratch copy of the offset deck with SAE held high for 7 ns and the
+  read at 7.4 ns, on the netlist of ``build/runs/layout/offset_final4``).
+  Removing the parasitics of any one group of nets (DL and DLB, outp and
+  outn, the tail and saed, the gate controls) moves it by 1 to 3 mV and
+  none removes it, which points at timing. On the extracted slice cut_off
+  reaches half swing at 1.39 ns and saed at 1.32 ns (same deck, 20 mV
+  input), so the cut gates close after the tail starts and the kickback
+  reaches the data lines through them. cut_off carries 30 fF of wiring
+  beside the 8 fF of gates that the schematic assumed. This is open: the
+  gate control's 0.84 um pull-up stacks, or the amplifier's delay from
+  SAE, need a change in the schematic.
+- The extracted slice is slower than the schematic. From SAE at half
+  swing to DOUT took 2.92 ns against 0.81 ns (same deck, 20 mV input),
+  with saeb, saed, outp, outn, q and qb each carrying 18 to 40 fF of
+  wiring. Stubs and tracks at minimum width with pads at the vias cut it
+  to 2.59 ns. The two channels hold about 60 tracks, and every net that
+  both rows use pays for their depth. On the column bench the extracted
+  slice gives 4.82 ns from CLK to DOUT at tt and 7.91 ns at ss_cold,
+  against 2.57 and 4.05 ns on the schematic, and 249 and 221 mV of
+  bitline differential against 411 and 361 mV (``signoff sim
+  tools/crossings.toml column``, out folders ``column_tt2``,
+  ``column_ss_cold2``, ``column_tt_final_schematic`` and
+  ``column_ss_cold_schematic`` under ``build/runs/layout``). The
+  differential falls because INP and DL carry about 27 fF more each. The
+  access time at ss_cold is 1 % inside its limit, so this is open, and a
+  denser slice with shallower channels is the next step.
+- Near the trip point the latch did not resolve within the first offset
+  deck's 3.4 ns read, so all four runs of ``signoff sim
+  signoff/kr_sense_slice.toml offset --corner tt --samples 4`` (out folder
+  ``build/runs/layout/offset_s4``) stopped with an undecided latch or a
+  DOUT that had not yet followed it. The reworked deck, with SAE from the
+  timing block and four slices, resolves every read on the drawn slice
+  (out folder ``offset_s4b``, four samples from -10.1 to +1.2 mV).
+- The first observe run on the extracted slice stepped the floating DL1
+  by 1.42 mV when its observation gate closed, against 0.028 mV on the
+  schematic (``signoff sim`` of the observe bench at tt with no samples,
+  out folders ``build/runs/layout/observe_tt`` and
+  ``observe_tt_schematic``). Cause: DL's track lay beside BUS in the top
+  channel, about 1 fF, and BUS falls when the gate closes. Fix: DL and
+  DLB moved between shields. The step is now 0.006 mV and the tracking
+  error 0.045 mV, with no wrong bit (out folder ``observe_tt3``).
+- The layout fault (``tests/faults/sense_driver_on_q.patch``, the output
+  driver's gate on q) gives 3 wrong bits in observe_function, against 0
+  on the drawn slice in ``observe_tt3``. The figure is from the fault's
+  copy in ``signoff run signoff/kilrow.toml --only faults`` (out folder
+  ``build/runs/layout/faults``). That run was stopped by hand while it
+  repeated the whole specification on a clean copy, so the faults check
+  itself has not completed.
+- The drawn slice's wiring made the gate control and the SR latch slow
+  (first bullet on isolation timing and the bullet on speed above).
+  Attempt 1 on the schematic and the script together: the SAE input
+  inverter, the two OAI gates and their inverters and the eight SR latch
+  devices at twice their width, with the two middle SAE inverters kept
+  small so they delay saed. A scratch deck on the re-extracted slice (one
+  slice with its column, SAE from a buf_2, 20 mV input, tt) gave cut_off at
+  half swing 0.55 ns after SAE and saed 0.66 ns after, against 1.10 and
+  0.95 ns before, and SAE to DOUT 2.08 ns against 3.02 ns on the earlier
+  extraction of the same deck. DRC and LVS stay clean and the slice keeps
+  its 92.2 x 40.3 um. The figures in the table above are from before this
+  change, and the signoff run of the commit replaces them in the README.

@@ -33,13 +33,14 @@ Findings on the architecture
      - Observing a data line through a passive bus shares its charge with
        200 fF and destroys the value.
      - serious
-     - Each observed node drives only the gate of a source follower whose
-       current flows while its own OBS bit is set. A T-switch observation
-       gate follows, and the bus is parked at VSS while no gate is on.
-     - observe bench at tt (read, stop CLK high, step the token to DL[1],
-       wait 2 us). The other slices read correctly, but the error after
-       calibration (14.2 mV) and the step of DL[1] when its gate closes
-       (24.5 mV) miss their aims and are on the pending list.
+     - Each observed node drives only the gate of a source follower, whose
+       sink runs whenever TEST_EN is high. A T-switch observation gate
+       follows, and the bus is parked at VSS while no gate is on.
+     - observe bench at tt with three mismatch samples (read, stop CLK
+       high, step the token to DL[1], wait 2 us, then calibrate DL[1]'s
+       follower at two TEST_IN levels). The error after calibration and
+       the step of DL[1] when its gate closes are rows observe_tracking
+       and observe_disturbance (see F7).
    * - R3
      - The corner labels had sf and fs swapped, so the weakest cell
        (slow NMOS at 1.62 V) was not in the set.
@@ -54,9 +55,8 @@ Findings on the architecture
        device of the kit's SRAM models, as a cell read does.
      - macro bench prints the SAE delay and the differential at every
        corner. ``make crossings`` ran the shortest read bench at all 20
-       combinations of process, supply and temperature with no bit error.
-       One case, sf at 1.62 V and -40 C, leaves 100 mV at INP against the
-       150 mV design target, and is on the pending list.
+       combinations of process, supply and temperature with no bit error
+       and 176 to 454 mV at INP (doc/crossings.rst).
    * - R5
      - The budget counted only the bitline, while the cell also discharges
        the data line and the amplifier input behind the mux and cut gate.
@@ -160,8 +160,8 @@ Second review of the architecture
      - WL_EN waits for the address settle chain, so the decoder timing is
        taken from WL_EN. The macro pattern alternates rows 0 and 15 with
        opposite data and reads both back.
-     - macro bench. A short bench of all sixteen wordlines is not written
-       yet.
+     - macro bench, and the decoder bench that opens each of the sixteen
+       wordlines in turn at ss_cold and ff_hot.
    * - S3
      - The routed logic adds clock and port buffers that delay the row
        address past WL_EN.
@@ -177,7 +177,108 @@ Second review of the architecture
      - The followers have their body tied to their source (isolated p-well
        in deep n-well).
      - The follower gain (0.98 to 0.99) is measured at tt in the sense
-       slice notes. The observe bench shows 14.2 mV of error from DL[1] at
-       1.04 V after the one-point calibration, so a calibration at several
-       levels from TEST_IN is still needed. Nodes below the follower's
-       range have no path. Both are on the pending list.
+       slice notes, and the observe bench calibrates the observed node's
+       follower at two TEST_IN levels (see F7). Nodes below the follower's
+       range have no path, which is on the pending list.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed on a clean clone with its CI run, its sources
+and reruns of the macro bench at three corners with the sense nodes
+plotted. Each finding below was shown by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The procedure deck's reads do not repeat. The first read after each
+       TEST_IN change disagrees with the second, so 17 of 20 samples stop
+       at a confirmation error. Its edges were altered DC sources with no
+       breakpoint under a 10 ns maximum step, and its memory grew with
+       simulated time.
+     - serious
+     - F1_FIX
+     - F1_TEST
+   * - F2
+     - The offset bench fires SAE from a buf_2 into one amplifier and
+       starts every read from a fresh operating point, while the chip
+       fires SAE from kr_timing into four slices and its latch carries its
+       state from read to read.
+     - serious
+     - F2_FIX
+     - F2_TEST
+   * - F3
+     - The window overswings (175 to 691 mV across the corners), the
+       wordline closes after SAE, the amplifier's tail pulls both selected
+       bitlines down by up to 340 mV, and the read takes 2.79 pJ.
+     - serious
+     - The wordline close and WL_EN pull-down are read stacks of the
+       kit's SRAM devices, one tracking stage holds the close, and SAE
+       waits for a replica of the decoder's falling path, so the wordline
+       is shut before SAE. The cut and inject gates conduct only while SAE
+       is low, and the amplifier sees SAE four stages late, so it decides
+       on held charge.
+     - macro bench at the five corners (every read judged, bitlines flat
+       after SAE apart from a 60 to 90 mV step up as the cut gates open),
+       ``make crossings`` at the 20 crossings with doc/crossings.rst
+       renewed. read_energy is still missed and on the pending list, with
+       its attempts in the design notes.
+   * - F4
+     - dv at SAE is judged on two chosen reads, and the read of row 0 left
+       140 mV at fs_cold against 175 mV printed.
+     - serious
+     - dv is taken on the selected column of every read and the worst is
+       kept. Rows 0 and 15 differed because DIN changes at every edge and
+       the write driver's data device sat next to the data line, so the
+       lines stood 25 to 40 mV apart before the wordline rose. The WDE
+       device now sits next to the line.
+     - macro bench, dv_bl_mv at every corner.
+   * - F5
+     - The macro bench cannot fail on a destructive read, a flipped
+       half-selected cell or a wrong-row write, and the decoder margin,
+       read stability and write margin have no bench.
+     - serious
+     - q and qb of all 76 simulated cells are checked at the end, the last
+       two reads are one cell back to back, a decoder bench opens each of
+       the sixteen wordlines in turn, and a cell bench takes read and write
+       margin over mismatch samples.
+     - macro bench errors; decoder bench at ss_cold and ff_hot
+       (decoder_function, decoder_address_margin); cell bench at every
+       corner with five samples (cell_read_margin, cell_write_margin).
+   * - F6
+     - Standby counts 76 of the 256 latches.
+     - serious
+     - The standby bench holds all 256 cells in full
+       (spice/kr_array_full.spice, written by tools/gen_array.py).
+     - standby bench at tt (standby_current), and ``make
+       standby-corners`` recorded in the design notes.
+   * - F7
+     - A follower parked at VDD while off steps its node by 24.5 mV when
+       its gate closes, and one follower's one-point calibration is
+       applied to all (14.2 mV).
+     - serious
+     - No parking and no sink switch, so a slice's followers run whenever
+       TEST_EN is high. The tester calibrates the observed node's own
+       follower at two TEST_IN levels, through the inject gates and the
+       cut gates. The follower is 0.84 x 0.6 um, and each sits in its own
+       p-well in deep n-well on the drawn slice.
+     - observe bench at tt with three mismatch samples (observe_tracking,
+       observe_disturbance), on the drawn slice.
+   * - F8
+     - Stale figures in the buffer notes and the review table, tracking
+       taken at the bus so the on gate's drop is outside it, no check of
+       VDD5 before VDD, and lumped bitline and wordline wires.
+     - minor
+     - The figures are corrected, tracking is taken from the gate's input,
+       and the buffer bench powers VDD5 before VDD with TEST_EN low and
+       IBIAS at VSS. The wires stay lumped, so the critical cell is the one
+       whose column and row carry the most cells.
+     - buffer bench at every corner (powerup_vdd5_current,
+       powerup_test_out); F8_TEST_IN_OPEN.

@@ -9,9 +9,13 @@ ESCAPE = re.compile(r"\x1b\[[0-9;?]*[A-Za-z]")
 ERROR = re.compile(
     r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small"
     r"|no such command|is not a valid|Undefined parameter|Unable to open|cannot open|not available or has zero length"
-    r"|^Too (few|many) parameters|unknown subckt|singular matrix|gmin stepping failed|source stepping failed")
+    r"|^Too (few|many) parameters|unknown subckt|singular matrix|gmin stepping failed|source stepping failed"
+    r"|too many args")
 VALUE = re.compile(r"^(.+?)\s*=\s*(\S+)$")
+DEBUG = re.compile(r"^(\d+)\s+(save|stop)\b")
 LAST = "[length(time)-1]"
+LANDING_S = 1e-12  # a stop lands this much after its time, unless the caller allows more
+ALTER_WORDS = 900  # ngspice refuses an alter of about 980 numbers or more
 
 
 class NgspiceError(Exception):
@@ -47,6 +51,7 @@ class Session:
         self.process.delaybeforesend = None
         self.command("set noaskquit")
         self.command("set num_threads=1")
+        self.command("set numdgt=12")
 
     # COMMANDS
     def command(self, *texts):
@@ -94,19 +99,62 @@ class Session:
     def alter(self, source, value):
         self.command(f"alter {source} dc = {value:.12g}")
 
+    def crossing(self, node, level, direction, start_s, stop_s):
+        """Time at which v(node) first crosses level in direction (rise or fall) between start_s and stop_s."""
+        name = f"kr_cross_{node}".replace(".", "_")
+        lines = self.command(f"meas tran {name} when v({node})={level:.12g} {direction}=1 "
+                             f"from={start_s:.12g} to={stop_s:.12g}")
+        for line in lines:
+            match = VALUE.match(line)
+            if match and match[1].strip().lower() == name:
+                return float(match[2])
+        self._fail(f"no {direction} of v({node}) through {level:.4g} V between {start_s:.6g} and {stop_s:.6g} s: "
+                   f"{' | '.join(lines[:3]) or 'no output'}")
+
+    def option(self, settings):
+        """Simulator options such as "reltol=1e-4"; they act on the running transient from the present stop."""
+        self.command(f"option {settings}")
+
+    def alter_vector(self, source, parameter, words):
+        # Inside the brackets ngspice reads "1n -0.5" as one subtraction, so a negative entry would
+        # shift every corner after it.
+        negative = [word for word in words if word.startswith("-")]
+        if negative:
+            self._fail(f"{source} {parameter} has negative entries ({negative[0]}), which an alter misreads")
+        if len(words) > ALTER_WORDS:
+            self._fail(f"{source} {parameter} has {len(words)} numbers, more than the {ALTER_WORDS} that one alter takes")
+        self.command(f"alter @{source}[{parameter}] = [ {' '.join(words)} ]")
+
+    def debugs(self):
+        """Numbers of the save and stop entries, by kind."""
+        found = {"save": [], "stop": []}
+        for line in self.command("status"):
+            match = DEBUG.match(line)
+            if match:
+                found[match[2]].append(match[1])
+        return found
+
     # TRANSIENT
-    def run_until(self, stop_s):
-        """Run the deck's transient, or resume it, up to stop_s exactly."""
+    def run_until(self, stop_s, late_s=LANDING_S):
+        """Run the deck's transient, or resume it, up to stop_s, landing at most late_s after it."""
         if not stop_s > self.time:
             raise NgspiceError(f"stop at {stop_s:.6g} s is not after the present {self.time:.6g} s")
-        lines = self.command("delete all", f"stop when time = {stop_s:.12g}",
+        # Delete only the old stops: save entries live in the same list, and without them the
+        # session keeps every node and device current at every time point.
+        debugs = self.debugs()
+        if not debugs["save"]:
+            self._fail("the deck has no .save list, so the session would keep every vector")
+        stale = [f"delete {' '.join(debugs['stop'])}"] if debugs["stop"] else []
+        # "ge" rather than "=": ngspice turns the stop into a breakpoint but sometimes loses it, and an
+        # equality then never holds, so the run would go to its end. In a deck, ">=" reads as a redirection.
+        lines = self.command(*stale, f"stop when time ge {stop_s:.12g}",
                              f"stop after {self.points + self.point_limit}", "resume" if self.started else "run")
         self.started = True
         if any(line.startswith("No. of Data Rows") for line in lines):
             self._fail(f"the transient ended before {stop_s:.6g} s; its stop time is too short")
         values = self.values([f"time{LAST}", "length(time)"])
         self.time, self.points = values[f"time{LAST}"], int(values["length(time)"])
-        if abs(self.time - stop_s) > 1e-9 * stop_s:
+        if not -1e-6 * LANDING_S <= self.time - stop_s <= late_s:
             self._fail(f"stopped at {self.time:.6g} s after {self.points} points, short of {stop_s:.6g} s "
                        f"(limit {self.point_limit} points a step)", StepLimitError)
 

@@ -1,36 +1,54 @@
 import argparse
 import os
 import re
+import resource
 import sys
+import time
 from pathlib import Path
 
 from kilrow.ngspice import NgspiceError, Session
-from kilrow.procedure import DeckNames, Procedure, ProcedureError
+from kilrow.procedure import AMPLIFIERS, DeckNames, Procedure, ProcedureError
 from kilrow.search import SearchError
 
 TEMPLATE = Path("bench/procedure.sp")
 REQUIRED = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+TOKEN = "$STIMULUS"
 
 
 class BenchError(Exception):
     pass
 
 
-def source_names(names):
-    return [names.clk, names.tclk, names.tsi, names.test_en, names.test_in_p, names.test_in_n,
-            *names.bitline_p, *names.bitline_n]
+def build_deck(template_text, header, netlist, root, stimulus, where, open_pin=None):
+    """The procedure deck: the template with the run's header, netlist, root and stimulus filled in.
 
-
-def build_deck(template_text, header, netlist, root, names, where):
-    """The procedure deck: the template with the run's header, netlist and root filled in."""
+    open_pin names a tester pin whose series resistor and capacitor are left out, so the pin floats.
+    """
     for token in ("$SIGNOFF_HEADER", "$SIGNOFF_NETLIST"):
         if token not in template_text:
             raise BenchError(f"the template never includes {token}")
     title, _, body = template_text.partition("\n")
-    for source in source_names(names):
-        if not re.search(rf"(?im)^\s*{re.escape(source)}\s", body):
-            raise BenchError(f"the template has no source {source}")
-    body = body.replace("$SIGNOFF_HEADER", str(header)).replace("$SIGNOFF_NETLIST", str(netlist))
+    lines = []
+    filled = set()
+    opened = set()
+    for line in body.split("\n"):
+        words = line.split()
+        name = words[0].lower() if words else ""
+        if TOKEN in line:
+            if name not in stimulus.corners:
+                raise BenchError(f"the template has a stimulus on {name or 'a blank line'}, which the procedure never drives")
+            line = line.replace(TOKEN, stimulus.pwl(name))
+            filled.add(name)
+        elif open_pin and name in (f"r{open_pin}", f"c{open_pin}"):
+            line = f"* {open_pin} left open: {line}"
+            opened.add(name)
+        lines.append(line)
+    missing = sorted(set(stimulus.corners) - filled)
+    if missing:
+        raise BenchError(f"the template has no stimulus for {', '.join(missing)}")
+    if open_pin and f"r{open_pin}" not in opened:
+        raise BenchError(f"the template has no series resistor r{open_pin} to leave open")
+    body = "\n".join(lines).replace("$SIGNOFF_HEADER", str(header)).replace("$SIGNOFF_NETLIST", str(netlist))
     return f"{title.strip()} ({where})\n" + body.replace("$ROOT", str(root))
 
 
@@ -40,19 +58,21 @@ def worst_difference(searched, swept):
     return max(abs(search - sweep) for search, sweep in zip(searched, swept))
 
 
-def measure(session, names, vdd):
-    procedure = Procedure(session, names, vdd)
-    procedure.start()
-    swept = procedure.bitline_offsets()
-    searched = procedure.search_offsets()
-    return swept, searched
+def cpu_seconds():
+    """CPU time of this process and of the simulators it has reaped."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
 
 
 def main(argv=None, environment=None, open_session=None):
     parser = argparse.ArgumentParser(description="Offset procedure bench: offsets at the bitlines against the tester's search.")
     parser.add_argument("--template", type=Path, default=TEMPLATE)
+    parser.add_argument("--amplifiers", type=int, nargs="+", default=list(range(AMPLIFIERS)))
+    parser.add_argument("--no-reference", action="store_true", help="search on TEST_IN only")
+    parser.add_argument("--open-pin", choices=("test_in_p", "test_in_n"), help="leave a TEST_IN pin floating")
     arguments = parser.parse_args(argv)
     environment = os.environ if environment is None else environment
+    started = cpu_seconds()
 
     try:
         missing = [name for name in REQUIRED if not environment.get(name)]
@@ -60,29 +80,37 @@ def main(argv=None, environment=None, open_session=None):
             raise BenchError(f"{', '.join(missing)} not set")
         folder = Path(environment["SIGNOFF_DIR"])
         vdd = float(environment["SIGNOFF_VDD"])
-        names = DeckNames(shift_period_ns=10.0)
+        names = DeckNames()
         where = f"corner {environment.get('SIGNOFF_CORNER', 'unnamed')}, seed {environment.get('SIGNOFF_SEED') or 'none'}"
-        deck = build_deck(arguments.template.read_text(), environment["SIGNOFF_HEADER"],
-                          environment["SIGNOFF_NETLIST"], Path.cwd(), names, where)
-        deck_path = folder / "procedure.sp"
-        deck_path.write_text(deck)
 
         with open(folder / "procedure_session.log", "w") as log:
             session = (open_session or Session)(log=log, cwd=folder)
             try:
+                procedure = Procedure(session, names, vdd, arguments.amplifiers, not arguments.no_reference)
+                deck = build_deck(arguments.template.read_text(), environment["SIGNOFF_HEADER"],
+                                  environment["SIGNOFF_NETLIST"], Path.cwd(), procedure.stimulus, where,
+                                  arguments.open_pin)
+                deck_path = folder / "procedure.sp"
+                deck_path.write_text(deck)
                 session.load(deck_path)
-                swept, searched = measure(session, names, vdd)
+                procedure.warm_up()
+                swept = procedure.bitline_offsets() if procedure.bitline_reference else []
+                searched = procedure.search_offsets()
             finally:
                 session.close()
-        error = worst_difference(searched, swept)
+        error = worst_difference(searched, [swept[k] for k in procedure.amplifiers]) if swept else None
     except (OSError, ValueError, BenchError, NgspiceError, ProcedureError, SearchError) as failure:
         print(f"procedure bench failed: {type(failure).__name__}: {failure}", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds() - started:.1f}", file=sys.stderr)
         return 1
 
-    for k, (sweep, search) in enumerate(zip(swept, searched)):
-        print(f"vos_bitline_{k}_mv = {sweep:.4f}")
-        print(f"vos_search_{k}_mv = {search:.4f}")
-    print(f"err_mv = {error:.4f}")
+    for k, offset in zip(procedure.amplifiers, searched):
+        if swept:
+            print(f"vos_bitline_{k}_mv = {swept[k]:.4f}")
+        print(f"vos_search_{k}_mv = {offset:.4f}")
+    print(f"cpu_s = {cpu_seconds() - started:.1f}")
+    if error is not None:
+        print(f"err_mv = {error:.4f}")
     return 0
 
 

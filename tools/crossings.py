@@ -5,6 +5,7 @@ Writes doc/crossings.rst. The five corners of the configuration give the
 process (and R, C and VDD5); supply and temperature are swept over both ends.
 """
 import argparse
+import math
 import pathlib
 import re
 import subprocess
@@ -25,7 +26,13 @@ def read_figures(log):
     for line in log.read_text().splitlines():
         match = FIGURE_LINE.match(line.strip())
         if match and match.group(1) in FIGURES:
-            figures[match.group(1)] = float(match.group(2))
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise SystemExit(f"{log}: {match.group(1)} is {match.group(2)}")
+            figures[match.group(1)] = value
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise SystemExit(f"{log}: no value for {', '.join(missing)}")
@@ -39,6 +46,13 @@ def misses(figures):
         if (kind == "max" and value > bound) or (kind == "min" and value < bound):
             out.append(f"{name} {value:g}")
     return out
+
+
+def weakest(rows):
+    """The case with the least differential at INP."""
+    if not rows:
+        raise ValueError("no crossing was run")
+    return min(rows, key=lambda row: row[3]["dv_inp_mv"])
 
 
 def main():
@@ -84,9 +98,9 @@ def main():
                   f"     - {f['dv_inp_mv']:.0f}", f"     - {f['t_clk_q_ns']:.2f}",
                   f"     - {f['sae_delay_1_ns']:.2f}"]
     lines.append("")
-    weakest = min(rows, key=lambda row: row[3]["dv_inp_mv"])
-    lines.append(f"The weakest case is {weakest[0]} at {weakest[1]} V and {weakest[2]} C, "
-                 f"with {weakest[3]['dv_inp_mv']:.0f} mV at INP.")
+    worst = weakest(rows)
+    lines.append(f"The weakest case is {worst[0]} at {worst[1]} V and {worst[2]} C, "
+                 f"with {worst[3]['dv_inp_mv']:.0f} mV at INP.")
     lines.append("")
     if failures:
         lines.append("Cases that miss a row or the 150 mV design target at INP:")

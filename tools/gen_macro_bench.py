@@ -19,6 +19,7 @@ PATTERN = [
     ("R", 15, 3, 0b0000),  # zeros against the one background of columns 3 and 11
     ("R", 15, 2, 0b1111),  # every bit toggles
     ("R", 0, 3, 0b1111),
+    ("R", 0, 3, 0b1111),   # the same cell read twice back to back
 ]
 
 COLUMN_PATTERN = [
@@ -31,9 +32,28 @@ COLUMN_PATTERN = [
 # background of rows 0 to 14 in the critical columns, set by .ic
 BACKGROUND = {3: 1, 7: 0, 11: 1, 15: 0}
 
-# figures: (cycle, column whose fifteen other cells hold opposite data)
-DIFFERENTIAL_READS = [(2, 15), (7, 11)]
 TOGGLING_READS = [3, 8]
+CRITICAL_ROW = 15
+
+
+def selected_columns(column):
+    return [4 * k + column for k in range(4)]
+
+
+def cell_state(pattern):
+    """Expected value of every simulated cell after the pattern, from the background and the writes."""
+    state = {}
+    for row in range(16):
+        for column in BACKGROUND:
+            state[row, column] = BACKGROUND[column] if row != CRITICAL_ROW else 0
+    for column in range(16):
+        state[CRITICAL_ROW, column] = 0
+    for op, row, column, word in pattern:
+        if op == "W":
+            for k, selected in enumerate(selected_columns(column)):
+                if (row, selected) in state:
+                    state[row, selected] = (word >> k) & 1
+    return state
 
 
 def rise(i):
@@ -50,7 +70,7 @@ def pwl(name, values):
 
 
 def main(path, title="Kilrow macro write and read pattern", pattern=PATTERN,
-         differential_reads=DIFFERENTIAL_READS, toggling_reads=TOGGLING_READS):
+         toggling_reads=TOGGLING_READS):
     address = [(row << 2) | column for _, row, column, _ in pattern]
     inputs = {f"a{b}": [(a >> b) & 1 for a in address] for b in range(6)}
     inputs["we"] = [int(op == "W") for op, *_ in pattern]
@@ -118,9 +138,13 @@ def main(path, title="Kilrow macro write and read pattern", pattern=PATTERN,
         L.append(".ic " + " ".join(ic[i:i + 4]))
     L.append("")
     L.append(f".tran 0.2n {stop:g}n")
-    saves = ["clk", "xmacro.sae", "xmacro.bl15", "xmacro.blb15", "xmacro.bl11", "xmacro.blb11"]
-    saves += [f"xmacro.xslice{k}.{n}" for k in (2, 3) for n in SLICE_INPUTS]
+    read_columns = sorted({c for op, _, column, _ in pattern if op == "R" for c in selected_columns(column)})
+    saves = ["clk", "xmacro.sae", "xmacro.wl0", "xmacro.wl15"]
+    saves += [f"xmacro.{line}{c}" for c in read_columns for line in ("bl", "blb")]
+    saves += [f"xmacro.xslice{k}.{n}" for k in range(4) for n in SLICE_INPUTS]
     saves += [f"dout{k}" for k in range(4)]
+    final = cell_state(pattern)
+    saves += [f"xmacro.xarray.xc{row}_{column}.{node}" for row, column in final for node in ("q", "qb")]
     L.append(".save " + " ".join(f"v({s})" for s in saves)
              + " i(varray) i(vperiphery) i(vsense) i(vlogic) i(vvdd5)")
     L.append("")
@@ -147,21 +171,38 @@ def main(path, title="Kilrow macro write and read pattern", pattern=PATTERN,
                 test = "gt" if bit else "lt"
                 L.append(f"let errors = errors + abs(({name} {test} half) - 1)")
     L.append("")
+    L.append("* CELLS AT THE END")
+    L.append("* every simulated cell against the pattern, so a flipped half-selected cell")
+    L.append("* or a write to the wrong row counts")
+    end = stop - 0.5
+    for (row, column), value in sorted(final.items()):
+        name = f"c{row}_{column}"
+        L.append(f"meas tran q_{name} find v(xmacro.xarray.xc{row}_{column}.q) at={end:g}n")
+        L.append(f"meas tran qb_{name} find v(xmacro.xarray.xc{row}_{column}.qb) at={end:g}n")
+        high, low = ("q", "qb") if value else ("qb", "q")
+        L.append(f"let errors = errors + abs(({high}_{name} gt half) - 1) + abs(({low}_{name} lt half) - 1)")
+    L.append("")
     L.append("* BITLINE DIFFERENTIAL AT SENSE ENABLE")
+    L.append("* on every selected column of every read, signed so that a read in the")
+    L.append("* wrong direction counts as negative")
     L.append("let dv_bl = 10")
     L.append("let dv_inp = 10")
-    for i, column in differential_reads:
-        k = column // 4
+    for i, (op, row, column, word) in enumerate(pattern):
+        if op != "R":
+            continue
         L.append(f"meas tran tsae_{i} when v(xmacro.sae)=half rise=1 td={rise(i):g}n")
-        L.append(f"meas tran bl_{i} find v(xmacro.bl{column}) at=$&tsae_{i}")
-        L.append(f"meas tran blb_{i} find v(xmacro.blb{column}) at=$&tsae_{i}")
-        L.append(f"meas tran inp_{i} find v(xmacro.xslice{k}.{SLICE_INPUTS[0]}) at=$&tsae_{i}")
-        L.append(f"meas tran inn_{i} find v(xmacro.xslice{k}.{SLICE_INPUTS[1]}) at=$&tsae_{i}")
-        L.append(f"let dv = abs(bl_{i} - blb_{i})")
-        L.append("let dv_bl = dv_bl - (dv_bl - dv)*(dv lt dv_bl)")
-        L.append(f"let dv = abs(inp_{i} - inn_{i})")
-        L.append("let dv_inp = dv_inp - (dv_inp - dv)*(dv lt dv_inp)")
         L.append(f"let sae_{i} = tsae_{i} - {rise(i):g}e-9")
+        for k, selected in enumerate(selected_columns(column)):
+            sign = 1 if (word >> k) & 1 else -1
+            tag = f"{i}_{k}"
+            L.append(f"meas tran bl_{tag} find v(xmacro.bl{selected}) at=$&tsae_{i}")
+            L.append(f"meas tran blb_{tag} find v(xmacro.blb{selected}) at=$&tsae_{i}")
+            L.append(f"meas tran inp_{tag} find v(xmacro.xslice{k}.{SLICE_INPUTS[0]}) at=$&tsae_{i}")
+            L.append(f"meas tran inn_{tag} find v(xmacro.xslice{k}.{SLICE_INPUTS[1]}) at=$&tsae_{i}")
+            L.append(f"let dv = {sign}*(bl_{tag} - blb_{tag})")
+            L.append("let dv_bl = dv_bl - (dv_bl - dv)*(dv lt dv_bl)")
+            L.append(f"let dv = {sign}*(inp_{tag} - inn_{tag})")
+            L.append("let dv_inp = dv_inp - (dv_inp - dv)*(dv lt dv_inp)")
     L.append("")
     L.append("* ACCESS TIME AND READ ENERGY")
     L.append("let t_clk_q = 0")
@@ -195,9 +236,10 @@ def main(path, title="Kilrow macro write and read pattern", pattern=PATTERN,
         L.append(f'echo "e_{group}_pj = $&e_{group}_pj"')
     L.append(f"let e_vdd5_pj = -q_vdd5_{i}*vdd5c*1e12")
     L.append('echo "e_vdd5_pj = $&e_vdd5_pj"')
-    for i, _ in differential_reads:
-        L.append(f"let sae_{i}_ns = sae_{i}*1e9")
-        L.append(f'echo "sae_delay_{i}_ns = $&sae_{i}_ns"')
+    for i, (op, *_) in enumerate(pattern):
+        if op == "R":
+            L.append(f"let sae_{i}_ns = sae_{i}*1e9")
+            L.append(f'echo "sae_delay_{i}_ns = $&sae_{i}_ns"')
     L.append(".endc")
     L.append(".end")
     with open(path, "w") as out:
@@ -220,7 +262,9 @@ def standby(path):
     stop = last_edge + IDLE_US * 1e3
 
     L = ["Kilrow mission-mode standby current",
-         ".include $ROOT/spice/kr_array.spice",
+         "* Every one of the 256 cells is a full cell here, so the latch leakage of the",
+         "* whole array is counted.",
+         ".include $ROOT/spice/kr_array_full.spice",
          ".include $ROOT/spice/kr_sense_slice.spice",
          ".include $ROOT/spice/kr_macro.spice",
          ".include $ROOT/build/logic/kr_logic.spice",
@@ -274,8 +318,7 @@ def standby(path):
     ic = []
     for row in range(16):
         for column in range(16):
-            if column in BACKGROUND or row == 15:
-                ic.append(f"v(xmacro.xarray.xc{row}_{column}.q)=0 v(xmacro.xarray.xc{row}_{column}.qb)={{vdd}}")
+            ic.append(f"v(xmacro.xarray.xc{row}_{column}.q)=0 v(xmacro.xarray.xc{row}_{column}.qb)={{vdd}}")
     for i in range(0, len(ic), 4):
         L.append(".ic " + " ".join(ic[i:i + 4]))
     L.append("")
@@ -302,8 +345,114 @@ def standby(path):
         out.write("\n".join(L) + "\n")
 
 
+DECODER_ROWS = [0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 7, 8]
+OPEN_FRACTION = 0.8     # of VDD, the selected wordline must reach it
+CLOSED_FRACTION = 0.25  # of VDD, no other wordline may reach it
+
+
+def decoder(path):
+    rows = DECODER_ROWS
+    address = [(row << 2) | 3 for row in rows]
+    inputs = {f"a{b}": [(a >> b) & 1 for a in address] for b in range(6)}
+    inputs["we"] = [0] * len(rows)
+    for k in range(4):
+        inputs[f"din{k}"] = [0] * len(rows)
+    stop = rise(len(rows)) + 1.0
+
+    L = ["Kilrow row decoder, each wordline opened in turn",
+         ".include $ROOT/spice/kr_array.spice",
+         ".include $ROOT/build/logic/kr_logic.spice",
+         ".csparam vddc={vdd}",
+         ""]
+    L.append("* SUPPLIES")
+    L.append("vvdd vdd 0 {vdd}")
+    L.append("vbench vbench 0 {vdd}")
+    L.append("")
+    L.append("* STIMULUS")
+    L.append("* reads only, rows ordered so that most address bits toggle every cycle")
+    L.append(f"vclk clk_source 0 pulse(0 {{vdd}} {FIRST - EDGE / 2:g}n {EDGE}n {EDGE}n {PERIOD / 2 - EDGE:g}n {PERIOD:g}n)")
+    L.append("xclk clk_source 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4")
+    for name, values in inputs.items():
+        L.append(pwl(name, values))
+        L.append(f"x{name} {name}_source 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_2")
+    L.append("vtest_en test_en 0 0")
+    L.append("vtclk tclk 0 0")
+    L.append("vtsi tsi 0 0")
+    L.append("")
+    L.append("* BLOCKS")
+    wordlines = " ".join(f"wl{r}" for r in range(16))
+    L.append("xlogic clk " + " ".join(f"a{b}" for b in range(6)) + " we "
+             + " ".join(f"din{k}" for k in range(4)) + " test_en tclk tsi "
+             + " ".join(f"ra{b}" for b in range(6)) + " rwe " + " ".join(f"rdin{k}" for k in range(4))
+             + " " + " ".join(f"csel{k}" for k in range(4)) + " tso "
+             + " ".join(f"obs{k}" for k in range(16)) + " " + " ".join(f"cut{k}" for k in range(4))
+             + " " + " ".join(f"inj{k}" for k in range(4)) + " park vdd 0 kr_logic")
+    L.append("xtiming clk rwe sae pch_b wl_en wde vdd 0 kr_timing")
+    L.append(f"xdecoder ra2 ra3 ra4 ra5 wl_en {wordlines} vdd 0 kr_row_decoder")
+    L.append(f"xarray {wordlines} " + " ".join(f"bl{c}" for c in range(16)) + " "
+             + " ".join(f"blb{c}" for c in range(16)) + " vdd 0 kr_array")
+    for c in range(16):
+        L.append(f"xprecharge{c} pch_b bl{c} blb{c} vdd kr_precharge")
+    L.append("")
+    L.append("* LOADS")
+    L.append("* SAE and WDE carry the lines and gates that they drive in the macro")
+    L.append("csae_load sae 0 20f")
+    L.append("cwde_load wde 0 20f")
+    L.append("")
+    L.append(f".tran 0.2n {stop:g}n")
+    predecoded = [f"xdecoder.pb{j}" for j in range(4)]
+    address_nodes = [f"ra{b}" for b in range(2, 6)] + [f"xdecoder.rab{b}" for b in range(2, 6)]
+    L.append(".save " + " ".join(f"v({n})" for n in ["clk", "wl_en"] + wordlines.split() + predecoded + address_nodes))
+    L.append("")
+    L.append(".control")
+    L.append("set num_threads=1")
+    L.append("run")
+    L.append("let half = vddc/2")
+    L.append("let errors = 0")
+    L.append("let margin = 10")
+    L.append("")
+    L.append("* WORDLINES")
+    L.append("* in each cycle the addressed wordline opens and no other one does")
+    for i, row in enumerate(rows):
+        for r in range(16):
+            name = f"wl_{i}_{r}"
+            L.append(f"meas tran {name} max v(wl{r}) from={rise(i):g}n to={rise(i) + PERIOD:g}n")
+            if r == row:
+                L.append(f"let errors = errors + ({name} lt {OPEN_FRACTION}*vddc)")
+            else:
+                L.append(f"let errors = errors + ({name} gt {CLOSED_FRACTION}*vddc)")
+    L.append("")
+    L.append("* ADDRESS MARGIN")
+    L.append("* WL_EN rise against the last decoder input that changes, both counted")
+    L.append("* from CLK, as a fraction beyond one")
+    for i in range(1, len(rows)):
+        old, new = rows[i - 1], rows[i]
+        changing = [b for b in range(2, 6) if ((old ^ new) >> (b - 2)) & 1]
+        nodes = [f"ra{b}" for b in changing] + [f"xdecoder.rab{b}" for b in changing]
+        if old >> 2 != new >> 2:
+            nodes += [f"xdecoder.pb{old >> 2}", f"xdecoder.pb{new >> 2}"]
+        L.append(f"meas tran clk_{i} when v(clk)=half rise=1 td={rise(i) - 1:g}n")
+        L.append(f"meas tran en_{i} when v(wl_en)=half rise=1 td={rise(i):g}n")
+        L.append(f"let settle_{i} = 0")
+        for n, node in enumerate(nodes):
+            L.append(f"meas tran t_{i}_{n} when v({node})=half cross=1 td={rise(i):g}n")
+            L.append(f"let settle_{i} = settle_{i} + (t_{i}_{n} - clk_{i} - settle_{i})*(t_{i}_{n} - clk_{i} gt settle_{i})")
+        L.append(f"let m = (en_{i} - clk_{i})/settle_{i} - 1")
+        L.append("let margin = margin - (margin - m)*(m lt margin)")
+    L.append("")
+    L.append("* FIGURES")
+    L.append('echo "errors = $&errors"')
+    L.append("let margin_pct = margin*100")
+    L.append('echo "margin_pct = $&margin_pct"')
+    L.append(".endc")
+    L.append(".end")
+    with open(path, "w") as out:
+        out.write("\n".join(L) + "\n")
+
+
 if __name__ == "__main__":
     main("bench/macro.sp")
     main("bench/column.sp", "Kilrow shortest read, one write and one read of each value",
-         COLUMN_PATTERN, [(1, 15), (3, 11)], [3])
+         COLUMN_PATTERN, [3])
     standby("bench/standby.sp")
+    decoder("bench/decoder.sp")

@@ -1,62 +1,163 @@
+import bisect
 import random
+import re
 
 CUT_FIRST, INJ_FIRST = 16, 20
+SAE_DELAY = 2.4e-9
+DECISION_DELAY = 4.9e-9
+
+
+def seconds(word):
+    return float(word[:-1]) * 1e-12 if word.endswith("p") else float(word)
+
+
+def parse_pwl(words):
+    numbers = [seconds(word) if index % 2 == 0 else float(word) for index, word in enumerate(words)]
+    return [(numbers[i], numbers[i + 1]) for i in range(0, len(numbers), 2)]
+
+
+def deck_vectors(text):
+    """PWL corners of every source in a deck, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    return {match[1].lower(): parse_pwl(match[2].split())
+            for match in re.finditer(r"(?m)^(v\w+)\s+\S+\s+\S+\s+pwl\(([^)]*)\)", joined)}
 
 
 class FakeChip:
-    """Session stand-in: the test chain and four ideal comparators, every call recorded.
+    """Session stand-in: the test chain and four ideal comparators driven by the PWL pins, every call recorded.
 
-    The chain powers up in a random state with TEST_EN high. Amplifier k sees its bitline
-    sources while CUT[k] and INJ[k] are both clear, TEST_IN while both are set, and reads
-    at random otherwise.
+    The chain powers up in a random state with TEST_EN high and clears while TEST_EN is low.
+    Amplifier k decides DECISION_DELAY after CLK rises: on its bitline sources while CUT[k]
+    and INJ[k] are both clear, on TEST_IN while both are set, and at random otherwise.
     """
 
-    def __init__(self, names, vdd, offsets_mv, seed=5, clears=True, tso_stuck=None, dout_stuck=None):
+    def __init__(self, names, vdd, offsets_mv, seed=5, clears=True, tso_stuck=None, dout_stuck=None,
+                 sae_delay=SAE_DELAY, decision_delay=DECISION_DELAY, hysteresis_mv=0.0):
         self.names = names
         self.vdd = vdd
         self.offsets_mv = offsets_mv
         self.generator = random.Random(seed)
         self.chain = [self.generator.randint(0, 1) for _ in range(24)]
-        self.levels = {names.test_en: vdd, names.tclk: 0.0, names.clk: 0.0, names.tsi: 0.0}
+        self.vectors = {}
         self.dout = [0, 0, 0, 0]
         self.clears = clears
         self.tso_stuck = tso_stuck
         self.dout_stuck = dout_stuck
+        self.sae_delay = sae_delay
+        self.decision_delay = decision_delay
+        self.hysteresis_mv = hysteresis_mv
         self.calls = []
+        self.options = []
+        self.falls = {node: [] for node in names.dout}
         self.time = 0.0
+        self.started = False
 
-    def high(self, source):
-        return self.levels.get(source, 0.0) > self.vdd / 2
+    # SESSION
+    def load(self, path):
+        with open(path) as deck:
+            self.load_text(deck.read())
 
-    def alter(self, source, value):
-        self.calls.append(("alter", source, value))
-        rising = value > self.vdd / 2 and not self.high(source)
-        self.levels[source] = value
+    def load_text(self, text):
+        self.vectors = deck_vectors(text)
+        missing = set(self.names.sources()) - set(self.vectors)
+        assert not missing, f"deck has no PWL for {missing}"
+
+    def use(self, stimulus):
+        self.vectors = {source: parse_pwl(stimulus.vector(source)) for source in self.names.sources()}
+
+    def alter_vector(self, source, parameter, words):
+        assert parameter == "pwl" and source in self.vectors
+        self.calls.append(("alter", source, self.time))
+        corners = parse_pwl(words)
+        old = [at for at, _ in self.vectors[source]]
+        assert [at for at, _ in corners] == old, "an alter must keep every corner time"
+        for (at, volts), (_, before) in zip(corners, self.vectors[source]):
+            assert at > self.time or volts == before, f"{source} changed at {at} s, before the present {self.time} s"
+        self.vectors[source] = corners
+
+    def option(self, settings):
+        self.calls.append(("option", settings, self.time))
+        self.options.append(settings)
+
+    def crossing(self, node, level, direction, start_s, stop_s):
+        self.calls.append(("crossing", node, direction))
+        assert level == self.vdd / 2
+        if node == self.names.sae and direction == "rise":
+            found = [at + self.sae_delay for at in self.rising(self.names.clk, start_s - self.sae_delay, stop_s - self.sae_delay)]
+        elif node in self.falls and direction == "fall":
+            found = [at for at in self.falls[node] if start_s < at <= stop_s]
+        else:
+            raise AssertionError(f"no crossing model for {node} {direction}")
+        if not found:
+            raise AssertionError(f"{node} does not {direction} between {start_s} and {stop_s}")
+        return found[0]
+
+    def level(self, source, at):
+        corners = self.vectors[source]
+        times = [time for time, _ in corners]
+        index = bisect.bisect_right(times, at) - 1
+        if index + 1 >= len(corners):
+            return corners[-1][1]
+        (t0, v0), (t1, v1) = corners[index], corners[index + 1]
+        return v0 + (v1 - v0) * (at - t0) / (t1 - t0)
+
+    def high(self, source, at):
+        return self.level(source, at) > self.vdd / 2
+
+    def rising(self, source, start, stop):
+        """Times in (start, stop] where source crosses half VDD upwards."""
+        corners = self.vectors[source]
+        found = []
+        for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
+            if v0 <= self.vdd / 2 < v1:
+                at = t0 + (t1 - t0) * (self.vdd / 2 - v0) / (v1 - v0)
+                if start < at <= stop:
+                    found.append(at)
+        return found
+
+    def run_until(self, stop_s, late_s=1e-12):
+        self.calls.append(("run_until", stop_s))
+        assert stop_s > self.time
         names = self.names
-        if source == names.test_en and not self.high(source) and self.clears:
-            self.chain = [0] * 24
-        if source == names.tclk and rising and self.high(names.test_en):
-            self.chain = [int(self.high(names.tsi))] + self.chain[:-1]
-        if source == names.clk and rising:
-            self.dout = [self.decide(k) for k in range(4)]
+        events = [(at, "clear") for at in self.falling(names.test_en, self.time, stop_s)]
+        if not self.started and not self.high(names.test_en, 0.0):
+            events.append((0.0, "clear"))
+        events += [(at, "shift") for at in self.rising(names.tclk, self.time, stop_s)]
+        delay = self.decision_delay
+        events += [(at + delay, "decide") for at in self.rising(names.clk, self.time - delay, stop_s - delay)]
+        for at, kind in sorted(events):
+            if kind == "clear" and self.clears:
+                self.chain = [0] * 24
+            elif kind == "shift" and self.high(names.test_en, at):
+                self.chain = [int(self.high(names.tsi, at))] + self.chain[:-1]
+            elif kind == "decide":
+                decided = [self.decide(k, at) for k in range(4)]
+                for k, (old, new) in enumerate(zip(self.dout, decided)):
+                    if old and not new:
+                        self.falls[self.names.dout[k]].append(at)
+                self.dout = decided
+        self.time = stop_s
+        self.started = True
 
-    def decide(self, k):
+    def falling(self, source, start, stop):
+        corners = self.vectors[source]
+        return [t0 + (t1 - t0) * (v0 - self.vdd / 2) / (v0 - v1)
+                for (t0, v0), (t1, v1) in zip(corners, corners[1:])
+                if v0 > self.vdd / 2 >= v1 and start < t0 + (t1 - t0) * (v0 - self.vdd / 2) / (v0 - v1) <= stop]
+
+    def decide(self, k, at):
         names = self.names
-        gates = self.high(names.test_en) and not self.high(names.tclk)
+        gates = self.high(names.test_en, at) and not self.high(names.tclk, at)
         cut = gates and self.chain[CUT_FIRST + k]
         inject = gates and self.chain[INJ_FIRST + k]
         if cut and inject:
-            dv = self.levels[names.test_in_p] - self.levels[names.test_in_n]
+            dv = self.level(names.test_in_p, at) - self.level(names.test_in_n, at)
         elif not cut and not inject:
-            dv = self.levels[names.bitline_p[k]] - self.levels[names.bitline_n[k]]
+            dv = self.level(names.bitline_p[k], at) - self.level(names.bitline_n[k], at)
         else:
             return self.generator.randint(0, 1)
-        return 1 if dv * 1000 - self.offsets_mv[k] > 0 else 0
-
-    def run_until(self, stop_s):
-        self.calls.append(("run_until", stop_s))
-        assert stop_s > self.time
-        self.time = stop_s
+        threshold = self.offsets_mv[k] + (self.hysteresis_mv / 2 if self.dout[k] else -self.hysteresis_mv / 2)
+        return 1 if dv * 1000 - threshold > 0 else 0
 
     def voltages(self, nodes):
         self.calls.append(("voltages", tuple(nodes)))
@@ -64,6 +165,8 @@ class FakeChip:
         for node in nodes:
             if node == self.names.tso:
                 bit = self.chain[-1] if self.tso_stuck is None else self.tso_stuck
+            elif node == self.names.sae:
+                bit = int(self.high(self.names.clk, self.time - self.sae_delay))
             else:
                 k = self.names.dout.index(node)
                 bit = self.dout[k] if self.dout_stuck is None else self.dout_stuck
