@@ -169,6 +169,142 @@ Offset procedure
   The node tolerance above is the first suspect, and it would bias the
   offset bench as well, so the offset_sigma figure must be checked with a
   tighter tolerance before it is trusted.
+- Attempt 3 on the reads that do not repeat. Cause: every edge was an
+  altered DC source, which has no breakpoint, under a 10 ns maximum step.
+  Fix: every tester pin and bitline source is a PWL whose corners the
+  procedure plans ahead, levels are set at later corners while the
+  transient is stopped, a strobe source puts breakpoints through each read
+  window, and the session saves six vectors. Ten repeat reads 1 mV either
+  side of each found offset, after opposite decisions, now gate each
+  sample. On the schematic slice one sample ran to its end with 2.99 mV
+  in 726 s of CPU, and the next stopped at its step limit (``signoff sim
+  signoff/kilrow.toml procedure --corner tt --samples 2``). On the drawn
+  slice the samples of the 20-sample run stop at the repeat reads of the
+  bitline reference, for example offsets of +0.008 mV read as
+  [1, 0, 0, 0, 0, 0, 0, 0, 0, 0] where they should alternate, in 130 to
+  165 s of CPU each. The reads after a decision favour that decision,
+  which the offset bench also shows as repeat misses (up to 2 of its
+  repeat reads in a sample). The cause is not isolated, and the row stays
+  open.
+
+The notes below are on the second procedure deck and offset bench. Scratch
+figures come from copies of ``bench/procedure.sp`` driven by
+``kilrow.procedure`` with the header and cells of a ``signoff sim`` run of
+the procedure bench at tt (sample 2 unless named), and from copies of a
+run's ``run.sp`` of the offset bench.
+
+- The first deck's reads did not repeat because its edges had no
+  breakpoints. A scratch RC deck showed it directly: a PWL corner added by
+  an alter at a stop is stepped over (8.2 ns to 8.6 ns, an edge at 8.5 ns),
+  and the 50 Ohm and 2 pF node then rings by about 30 mV under the
+  trapezoidal rule. A corner that is in the vector from the start of the
+  run stays a breakpoint when its level is altered later. Fix: the
+  procedure plans every slot (warm-up, reads, reset, shifts) before the
+  run and writes all corner times into the deck. At a stop it alters only
+  the levels of later corners. CLK, TCLK, TSI and TEST_EN are fixed PWL
+  waveforms through kit buffers.
+- The session kept every node and device current (5,456 vectors), not its
+  five saved nodes. Cause: ``delete all`` before each stop also deletes the
+  save entries, which share the debug list. Fix: the session deletes only
+  its old stops and refuses a deck without a save list. A whole sample then
+  held 1.41 to 1.43 GB from load to end (scratch, 178 slots).
+- With edges on breakpoints the thresholds still moved with the step
+  control. The bitline bisection of the four slices gave offsets up to
+  1.3 mV apart with no bound in the reads, and 0.25 mV apart with
+  breakpoints every 0.2 ns in the decision, against runs with breakpoints
+  every 25 ps or reltol 1e-4 throughout. Breakpoint windows cost about four
+  time points a corner. Device bypass moved one offset by 1.1 mV and was
+  dropped. KLU gave the same decisions as the default solver in 60 % of
+  the time and is used in both decks. Fix: ngspice's options act on a
+  stopped transient, so each read tightens reltol from 1e-3 to 1e-4 from
+  1.5 to 6.5 ns after CLK rises and restores it after. reltol 1e-5 in
+  that window moved the four offsets by 0.03 mV at most. Both decks have a
+  strobe source whose corners are the window edges, so the window stops
+  land on breakpoints.
+- The first read after the operating point decided differently from later
+  ones (one amplifier read 0.008 mV in a first bisection and -0.15 mV in a
+  second). Fix: two warm-up reads at +60 and -60 mV come first in both
+  decks and are not used. The second checks that SAE crosses half VDD at
+  least 0.3 ns after the window opens and that every DOUT falls at least
+  0.2 ns before it closes, so a change in the timing block fails the run
+  plainly.
+- A ``stop when time = X`` was missed at 1.229 us in one sample, twice,
+  and the transient ran to its end (``signoff sim signoff/kilrow.toml
+  procedure --corner tt --samples 2 -j 2``). ngspice turns the stop into a
+  breakpoint but lost this one. Fix: stops use ``ge`` (``>=`` reads as a
+  redirection in a deck), each stop's landing is checked, DOUT and TSO
+  may be taken up to 1 ns late, and window stops sit 1 ps before their
+  strobe corner and must land within 2 ps.
+- The first offset deck of this kind shifted its bitline levels by tens
+  of millivolts. Cause: inside an alter vector ngspice reads a negative
+  number as a subtraction from the number before it. Fix: the PWL levels
+  carry 0.1 V of the common mode and stay positive.
+- With the first isolating slice the TEST_IN search and the bitline
+  reference differed by 3.3 and 3.1 mV on two amplifiers (scratch, about
+  0.2 mV apart between reltol 1e-4 and 1e-5 in the window). The waveforms
+  showed the cause: the inject gates' control reached only 0.7 V when the
+  amplifier's own SAE turned the tail on, so the gates still conducted for
+  about 0.1 ns of the kick, into a 50 Ohm source on one path and into the
+  column on the other. A scratch slice with the cut and inject gate control
+  three times wider brought the two down to 0.48 and 0.49 mV. Biasing the
+  followers during the search moved those offsets by 0.4 to 0.6 mV.
+- The repeat reads found a latch that favours its last decision. In the
+  procedure deck, with every bisection read preceded by a read at +60 or
+  -60 mV, the threshold after a 0 lay above the one after a 1 by 2.3 to
+  2.45 mV on all four amplifiers with the schematic slice before its SR
+  latch was resized, and by 1.4 to 1.7 mV with the extracted slice
+  committed with its layout (scratch, sample 1). Reads at 1 mV either side
+  of the midpoint then repeat, but a bisection ends anywhere inside that
+  band, and reads 1 mV either side of its result can both give the old
+  decision. The first cut's offset bench could not show it, because every
+  read started from a fresh operating point with DOUT preset low. It
+  persists with reltol 1e-5 and with the column's cells reduced to pass
+  devices on fixed nodes. A likely cause is the SR latch's PMOS, whose
+  gates are outn and outp and whose drains hold the last read. Open, in
+  the slice: the procedure fails a sample on any repeat disagreement, and
+  the offset bench prints its misses as ``repeat_misses`` beside
+  ``vos_mv``.
+- With TEST_IN_P open, DOUT[0] stays low and the search ends with an
+  end-of-range error at +63.98 mV, both with the pin bare and with the
+  tester's 2 pF left on it (``pytest tests/test_procedure_bench.py -k
+  open_test_in_p``, 114 s of CPU, and a scratch copy with the 2 pF).
+- The offset bench now fires SAE from the timing block into four slices
+  and runs its 13 halvings back to back in one transient, after the two
+  warm-up reads and before four repeat reads at 1 mV. It gave 5.50 mV
+  sigma over 40 samples at about 30 s of CPU a sample, and 28 of the 40
+  samples had one or two repeat misses (``signoff sim
+  signoff/kilrow.toml offset --corner tt -j 2``).
+- With the committed slice every procedure sample run stopped at the
+  repeat test of the bitline reference, 4 of 4 before the run was stopped
+  (``signoff sim signoff/kilrow.toml procedure --corner tt -j 2``). That
+  is the memory above, and offset_procedure stays unmeasured. The one
+  complete sample, on an earlier extraction, gave 2.99 mV worst
+  (amplifier 0, -9.66 mV at the bitlines and -6.67 mV on TEST_IN) and
+  took 726 s of CPU with a second sample running beside it. A complete
+  sample on the schematic slice took 549 s alone (scratch), and a sample
+  that stops at the repeat test takes 130 to 164 s.
+- The 3 minute aim for a procedure sample is missed. A sample is 2
+  warm-up reads, 23 bitline reads, 104 TEST_IN reads and 32 TCLK pulses,
+  and each read costs about 100 to 175 time points at about 6 Newton
+  iterations each. The test chain is half of the about 1,750 devices and is
+  static in every read (a copy without it loaded the matrix in half the
+  time). Attempts: KLU in place of the default solver (about 40 % less
+  time, same decisions), device bypass (no gain, one offset moved 1.1 mV,
+  dropped), and breakpoints every 0.1 ns over 1.2 ns of each read (about
+  35 % more time than no window). The tolerance window from 1.5 to 6.5 ns
+  costs about 30 % more than none (eight reads, 53.5 s against 41.6 s of
+  analysis). Narrowing it saved about a quarter on the earlier timing
+  block, but the present SAE edge leaves no room for that.
+- The first cut's procedure deck spread its bitline offsets to about
+  12 mV sigma against 4.7 mV in the offset bench. With the new deck the
+  bitline bisection alone, after the warm-up, gave 6.0 mV sigma and a mean
+  of -4.8 mV over 80 amplifiers (20 seeds of the committed slice, a
+  scratch copy of the deck), against 5.50 mV sigma and a mean of -6.0 mV
+  for the offset bench above. The first cut's deck was not rerun, so its
+  spread is put down to its numerics by inference (level edges altered
+  with no breakpoint, 10 ns steps, and the first read after the operating
+  point). The mean of about -5 mV in both benches is systematic and open
+  in the slice.
 
 Energy
 ------

@@ -204,16 +204,28 @@ plotted. Each finding below was shown by a run.
        breakpoint under a 10 ns maximum step, and its memory grew with
        simulated time.
      - serious
-     - F1_FIX
-     - F1_TEST
+     - Every tester pin and bitline source is a PWL whose corners the
+       procedure plans ahead, so each edge is a breakpoint, and a strobe
+       source puts breakpoints through each read window. Levels are set at
+       later corners while the transient is stopped. The session saves six
+       vectors. Ten reads 1 mV either side of each found offset, after
+       opposite decisions, must all agree, or the sample fails.
+     - procedure bench, 20 samples at tt (offset_procedure). Not met: on
+       the drawn slice the repeat reads at the bitline reference disagree,
+       so the samples stop with a repeatability error, and the row is on
+       the pending list with its attempts in the design notes.
    * - F2
      - The offset bench fires SAE from a buf_2 into one amplifier and
        starts every read from a fresh operating point, while the chip
        fires SAE from kr_timing into four slices and its latch carries its
        state from read to read.
      - serious
-     - F2_FIX
-     - F2_TEST
+     - The offset bench fires SAE from kr_timing, driven by the bench clock
+       through a kit buffer, into four slices, and its 13 search reads,
+       two warm-up reads and repeat reads run back to back in one
+       transient with the latch carrying its state.
+     - offset bench, 40 samples at tt: 5.50 mV sigma in kilrow.toml and
+       5.48 mV in the analog configuration, both on the extracted slice.
    * - F3
      - The window overswings (175 to 691 mV across the corners), the
        wordline closes after SAE, the amplifier's tail pulls both selected
@@ -281,4 +293,5 @@ plotted. Each finding below was shown by a run.
        IBIAS at VSS. The wires stay lumped, so the critical cell is the one
        whose column and row carry the most cells.
      - buffer bench at every corner (powerup_vdd5_current,
-       powerup_test_out); F8_TEST_IN_OPEN.
+       powerup_test_out). The TEST_IN_P-open case of the procedure in ngspice
+       is not written and is on the pending list.

@@ -36,41 +36,50 @@ The test port follows the mixed-mode built-in self-test structure of Wurtz (Buil
      v TEST_OUT
 ```
 
-The blocks are hand-written SPICE subcircuits in `spice/`. The logic is SystemVerilog in `rtl/`, synthesised by Yosys to sky130_fd_sc_hd and simulated in ngspice as the kit's cell netlists. The ports are those of the macro's interface, except that the core supply enters on four pins (VDD_ARRAY, VDD_PERIPHERY, VDD_SENSE, VDD_LOGIC) that are joined in the supply ring, so that a testbench can split the read energy by block.
+The blocks are hand-written SPICE subcircuits in `spice/`. The sense slice is also drawn, by the gdstk script `layout/kr_sense_slice.py` (`make layout`), and every bench of `signoff/kilrow.toml` simulates its extracted netlist. The drawing is below (`make layout-picture`). The logic is SystemVerilog in `rtl/`, synthesised by Yosys to sky130_fd_sc_hd and simulated in ngspice as the kit's cell netlists. The ports are those of the macro's interface, except that the core supply enters on four pins (VDD_ARRAY, VDD_PERIPHERY, VDD_SENSE, VDD_LOGIC) that are joined in the supply ring, so that a testbench can split the read energy by block.
+
+![sense slice layout](doc/kr_sense_slice.png)
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet) with junction areas and estimated wire loads, and from `signoff run signoff/kilrow.toml` of this commit, which `.ci/run` repeats. The observe and leakage rows are the project's own rows for the design review's test-port cases. The three procedure samples that completed gave 2.93, 0.91 and 5.23 mV. A shortest read bench at every crossing of process, 1.62 and 1.98 V, and -40 and 125 C is recorded in doc/crossings.rst (`make crossings`).
+Every figure below is from `.ci/run` on a clean clone of commit 6c0e9b6 with an empty HOME (`signoff run signoff/kilrow.toml`). The benches marked extracted simulate the drawn sense slice as Magic extracts it (capacitance only) with every other block on its schematic, with junction areas and estimated wire loads. The buffer bench holds no slice, so it is schematic alone. The observe and leakage rows and the rows after them are the project's own rows for the design review's cases. A shortest read bench at every crossing of process, 1.62 and 1.98 V, and -40 and 125 C is recorded in doc/crossings.rst (`make crossings`).
 
-| row | figure | limit | tt | ss_cold | ff_hot | fs_cold | sf_cold | status |
-|---|---|---|---|---|---|---|---|---|
-| function_typical | errors, bits | 0 | 0 |  |  |  |  | met |
-| function_corners | errors, bits | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| access_time | CLK to DOUT, ns | at most 8 | 2.43 | 3.68 | 1.9 | 3.06 | 1.87 | met |
-| bitline_differential | dv BL at SAE, mV | at least 90 | 508 | 249 | 515 | 175 | 691 | met |
-| dv_inp | dv INP at SAE, mV (printed beside the row) | design 150 | 337 | 208 | 345 | 174 | 293 | printed |
-| read_energy | pJ | at most 2.5 | 2.79 |  |  |  |  | missed, pending |
-| standby_current | nA | at most 100 | 27.4 |  |  |  |  | met |
-| offset_sigma | sigma of 40 samples, mV | at most 12 | 4.72 |  |  |  |  | met |
-| offset_procedure | worst amplifier, mV | at most 3 |  |  |  |  |  | not measured: 17 of 20 samples stop with a confirmation error, pending |
-| buffer_tracking | mV | at most 10 | 0.0274 | 0.0635 | 0.0546 | 0.0293 | 0.0328 | met |
-| buffer_settling | us | at most 2 | 0.31 | 0.285 | 0.373 | 0.27 | 0.338 | met |
-| buffer_phase_margin | deg | at least 60 | 76.7 | 87.4 | 66.1 | 88.4 | 73.3 | met |
-| logic_bench | failures | 0 | 0 |  |  |  |  | met |
-| logic_reset | unknown outputs | 0 | 0 |  |  |  |  | met |
-| access_time_slow_stretch | ns (stretch) | at most 5 |  | 3.68 |  |  |  | met on the schematic, gates nothing |
-| observe_tracking | TEST_OUT less calibration less DL1, mV | at most 10 | 14.2 |  |  |  |  | missed, pending |
-| observe_disturbance | DL1 step when its gate closes, mV | at most 1 | 24.5 |  |  |  |  | missed, pending |
-| observe_function | wrong DOUT bits of the other slices | 0 | 0 |  |  |  |  | met |
-| observe_chain_clear | TSO errors in the clear | 0 | 0 |  |  |  |  | met |
-| leakage_ratio | leaky over good column at TEST_IN | at least 10 |  |  | 28.4 |  |  | met |
-| model_agreement, read_error_rate_stretch | model | | | | | | | not built, pending |
-| flow_setup_slack, flow_hold_slack, flow_violations | flow | | | | | | | not built, pending |
+| row | figure | limit | tt | ss_cold | ff_hot | fs_cold | sf_cold | netlist | status |
+|---|---|---|---|---|---|---|---|---|---|
+| function_typical | errors, bits | 0 | 0 |  |  |  |  | extracted | met |
+| function_corners | errors, bits | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
+| access_time | CLK to DOUT, ns | at most 8 | 4.03 | 6.18 | 3.10 | 4.98 | 3.29 | extracted | met, 23 % margin at ss_cold |
+| bitline_differential | dv BL at SAE, worst read, mV | at least 90 | 289 | 254 | 279 | 198 | 403 | extracted | met, spread 2.04 to 1 |
+| dv_inp | dv INP at SAE, worst read, mV (printed beside the row) | design 150 | 289 | 254 | 279 | 198 | 403 | extracted | printed |
+| read_energy | pJ | at most 2.5 | 6.46 |  |  |  |  | extracted | missed, pending |
+| standby_current | nA, all 256 cells in full | at most 100 | 42.4 |  |  |  |  | extracted | met |
+| offset_sigma | sigma of 40 samples, mV | at most 12 | 5.50 |  |  |  |  | extracted | met |
+| offset_procedure | worst amplifier, mV | at most 3 |  |  |  |  |  | extracted | not measured: the repeat reads at the bitline reference disagree, pending |
+| buffer_tracking | mV | at most 10 | 0.028 | 0.094 | 0.069 | 0.029 | 0.034 | schematic | met |
+| buffer_settling | us | at most 2 | 0.31 | 0.29 | 0.37 | 0.27 | 0.34 | schematic | met |
+| buffer_phase_margin | deg | at least 60 | 76.7 | 87.4 | 66.1 | 88.4 | 73.3 | schematic | met |
+| logic_bench | failures | 0 | 0 |  |  |  |  | RTL | met |
+| logic_reset | unknown outputs | 0 | 0 |  |  |  |  | RTL | met |
+| access_time_slow_stretch | ns (stretch) | at most 5 |  | 6.18 |  |  |  | extracted | missed, gates nothing |
+| observe_tracking | DL1 from TEST_OUT after its follower's two-point calibration, worst of 3 samples, mV | at most 10 | 0.14 |  |  |  |  | extracted | met |
+| observe_disturbance | DL1 step when its gate closes, worst of 3 samples, mV | at most 1 | 0.25 |  |  |  |  | extracted | met |
+| observe_function | wrong DOUT bits of the other slices | 0 | 0 |  |  |  |  | extracted | met |
+| observe_chain_clear | TSO errors in the clear | 0 | 0 |  |  |  |  | extracted | met |
+| leakage_ratio | leaky over good column at TEST_IN | at least 10 |  |  | 36.3 |  |  | extracted | met |
+| powerup_vdd5_current | VDD5 current with VDD at zero, nA | at most 100 | 7.6 | 6.2 | 17.4 | 5.4 | 28.7 | schematic | met |
+| powerup_test_out | highest TEST_OUT in that power-up, mV | at most 300 | 89 | 91 | 84 | 95 | 91 | schematic | met |
+| decoder_function | wrong wordlines | 0 |  | 0 | 0 |  |  | schematic | met |
+| decoder_address_margin | WL_EN over the last decoder input, % | at least 30 |  | 69.8 | 80.3 |  |  | schematic | met |
+| cell_read_margin | worst of 5 samples a corner, mV | at least 100 | | | | | 267 (sf_cold, worst) | schematic | met |
+| cell_write_margin | worst of 5 samples a corner, mV | at least 100 | | | | 391 (fs_cold, worst) | | schematic | met |
+| model_agreement, read_error_rate_stretch | model | | | | | | | | not built, pending |
+| flow_setup_slack, flow_hold_slack, flow_violations | flow | | | | | | | | not built, pending |
 
+The read energy at tt splits by supply as sense 4.18, periphery 1.40, logic 0.47 and array 0.40 pJ. The sense share is the wiring of the drawn slice, whose channel routing puts 15 to 35 fF on each of about a dozen nets that switch in every read. The same bench with the schematic slice gave 3.03 pJ (`signoff sim signoff/kilrow.toml macro --corner tt` before the slice had its layout key). `signoff run signoff/kr_sense_slice.toml` checks the drawn slice and the quad (DRC in KLayout and Magic, LVS in netgen) and judges offset_sigma on the extracted slice alone. In the same run the drawn slice and quad were clean in DRC and LVS, and offset_sigma gave 5.48 mV on the extracted slice. signoff keeps that row open because its bench also holds blocks that are not drawn (the bit cells, precharge, mux, write driver and timing block), so it stands in the pending list with its figure.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this machine. It judges the benches against the specification's rows in `signoff/kilrow.limits.toml` and prints one verdict line. Only SIGNOFF PASS is signed off. While rows or parts are still open, the run ends with SIGNOFF OPEN and `signoff/pending` lists each one with its reason.
+The project needs `signoff`, the sign-off command of this machine. It judges the benches against the specification's rows in `signoff/kilrow.limits.toml` (kind models, the whole read path with the slice extracted) and in `signoff/kr_sense_slice.limits.toml` (kind analog, the drawn slice and quad with their DRC, LVS and extracted offset), and prints one verdict line for each. Only SIGNOFF PASS is signed off. While rows or parts are still open, the run ends with SIGNOFF OPEN and `signoff/pending` lists each one with its reason.
 
 On a fresh machine with the kit under `$PDK_ROOT`, the main read bench runs at tt and prints its figures with
 
@@ -88,16 +97,18 @@ Measured on this machine, one ngspice thread a run. Each figure names the run th
 
 | bench | what one run is | CPU time of one run | runs in CI |
 |---|---|---|---|
-| macro | ten 20 ns cycles of the whole macro | about 4.5 min at tt (`signoff sim signoff/kilrow.toml macro --corner tt`), more at the cold corners | 5 |
-| standby | two accesses and 3 us idle | about 4 min at tt (same command, bench standby) | 1 |
-| offset | one slice, 13 reads from fresh operating points | 11.3 s a sample (40 samples in 452 s of user time) | 40 |
-| buffer | tracking, two steps, loop gain, start-up | 40 to 87 s a corner | 5 |
-| procedure | four slices, test chain, one continuous transient | 7 to 12 min a sample (a sample that stops at a confirmation error is the shorter) | 20 |
-| observe | whole macro in test mode, 2 us waits | 6 to 9 min | 1 |
+| macro | the whole macro's pattern, slice extracted | 128 to 247 s a corner, 148 s at tt (`signoff sim signoff/kilrow.toml macro -j 2`) | 5 |
+| standby | two accesses and 3 us idle, 256 full cells | 3.4 to 6.5 min a corner (`make standby-corners`) | 1 |
+| offset | four slices on kr_timing's SAE, one read path, search and repeat reads in one transient | about 30 s a sample (`signoff sim signoff/kilrow.toml offset --corner tt`, 40 samples in 20 min of user time with 2 jobs) | 40, and 40 more in the analog configuration |
+| buffer | tracking, two steps, loop gain, start-up, VDD5 before VDD | about 30 s a corner (`signoff sim signoff/kilrow.toml buffer --corner tt`) | 5 |
+| procedure | four slices, test chain, one continuous transient | 130 to 165 s for a sample that stops at its repeat reads, 726 s for one that ran to its end (`signoff sim signoff/kilrow.toml procedure --corner tt --samples 2`) | 20 |
+| observe | whole macro in test mode, 2 us wait, two-point calibration | about 4.3 min (`signoff sim signoff/kilrow.toml observe --corner tt`) | 3 |
 | leakage | whole macro, two transients | 6 to 9 min | 1 |
+| decoder | sixteen wordlines in turn | about 110 s a corner (`make decoder`) | 2 |
+| cell | read and write margin of one cell | about 1 s a sample (`make cell-margin`) | 25 |
 | logic | Icarus bench | 0.14 s | 1 |
 
-`.ci/run` on a clean clone took 2713 s on 8 cores (its spec check 2610 s), while a crossing run shared two of the cores, so CI misses its 30 minute aim. The procedure bench is most of it, and a machine with 2 cores would need about two hours.
+`.ci/run` on a clean clone of 6c0e9b6 took about 41 minutes of wall time on 8 cores (the spec check of kilrow.toml 1445 s, its faults 309 s, the analog configuration about 5 minutes), while a procedure run of another worker shared two of the cores, so CI misses its 30 minute aim. That run stopped at the analog configuration's offset_sigma, which was not yet on the pending list; the commit after it adds the row and changes nothing else but documents.
 
 ## Layout of the repository
 
@@ -109,6 +120,7 @@ Measured on this machine, one ngspice thread a run. Each figure names the run th
 | logic/ | Yosys script and the netlist-to-SPICE converter |
 | kilrow/ | the tester's offset procedure and its ngspice session driver |
 | char/ | gm/ID, mismatch, delay and cell-current sweeps (`make tables`) |
-| tools/ | generators of the array and of the long decks, and the crossing run (`make crossings`) |
+| layout/ | gdstk drawing of the sense slice and its quad, and the layout picture |
+| tools/ | generators of the array, the timing block and the long decks, and the crossing run (`make crossings`) |
 | doc/ | design review, design notes, block notes and the crossing table |
 | tests/ | pytest tests, test cases and planted faults |
