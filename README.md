@@ -108,7 +108,7 @@ Measured on this machine, one ngspice thread a run. Each figure names the run th
 | cell | read and write margin of one cell | about 1 s a sample (`make cell-margin`) | 25 |
 | logic | Icarus bench | 0.14 s | 1 |
 
-`.ci/run` on a clean clone of 6c0e9b6 took about 41 minutes of wall time on 8 cores (the spec check of kilrow.toml 1445 s, its faults 309 s, the analog configuration about 5 minutes), while a procedure run of another worker shared two of the cores, so CI misses its 30 minute aim. That run stopped at the analog configuration's offset_sigma, which was not yet on the pending list; the commit after it adds the row and changes nothing else but documents.
+`.ci/run` on a clean clone of 6c0e9b6 took about 41 minutes of wall time on 8 cores (the spec check of kilrow.toml 1445 s, its faults 309 s, the analog configuration about 5 minutes), while a procedure run of another worker shared two of the cores, so CI misses its 30 minute aim. That run stopped at the analog configuration's offset_sigma, which was not yet on the pending list. Commit 3c4ff80 adds that row and changes only documents, and its own `.ci/run` on a clean clone with an empty HOME was green in 2232 s (both configurations SIGNOFF OPEN, faults PASS, 95 pytest tests passed), with the same figures.
 
 ## Layout of the repository
 
