@@ -69,6 +69,16 @@ def pwl(name, values):
     return f"v{name} {name}_source 0 pwl({' '.join(points)})"
 
 
+def clock_and_inputs(inputs):
+    """Bench clock and input pins, each through a kit buffer on the bench supply."""
+    lines = [f"vclk clk_source 0 pulse(0 {{vdd}} {FIRST - EDGE / 2:g}n {EDGE}n {EDGE}n {PERIOD / 2 - EDGE:g}n {PERIOD:g}n)",
+             "xclk clk_source 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4"]
+    for name, values in inputs.items():
+        lines.append(pwl(name, values))
+        lines.append(f"x{name} {name}_source 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_2")
+    return lines
+
+
 def main(path, title="Kilrow macro write and read pattern", pattern=PATTERN,
          toggling_reads=TOGGLING_READS):
     address = [(row << 2) | column for _, row, column, _ in pattern]
@@ -96,11 +106,7 @@ def main(path, title="Kilrow macro write and read pattern", pattern=PATTERN,
     L.append("* STIMULUS")
     L.append("* Sources drive kit buffers on the bench supply, which give the pins real")
     L.append("* edges and keep the drivers' energy out of the figures.")
-    L.append(f"vclk clk_source 0 pulse(0 {{vdd}} {FIRST - EDGE / 2:g}n {EDGE}n {EDGE}n {PERIOD / 2 - EDGE:g}n {PERIOD:g}n)")
-    L.append("xclk clk_source 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4")
-    for name, values in inputs.items():
-        L.append(pwl(name, values))
-        L.append(f"x{name} {name}_source 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_2")
+    L += clock_and_inputs(inputs)
     L.append("")
     L.append("* MISSION-MODE TEST PINS")
     L.append("vtest_en test_en 0 0")
@@ -370,11 +376,7 @@ def decoder(path):
     L.append("")
     L.append("* STIMULUS")
     L.append("* reads only, rows ordered so that most address bits toggle every cycle")
-    L.append(f"vclk clk_source 0 pulse(0 {{vdd}} {FIRST - EDGE / 2:g}n {EDGE}n {EDGE}n {PERIOD / 2 - EDGE:g}n {PERIOD:g}n)")
-    L.append("xclk clk_source 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4")
-    for name, values in inputs.items():
-        L.append(pwl(name, values))
-        L.append(f"x{name} {name}_source 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_2")
+    L += clock_and_inputs(inputs)
     L.append("vtest_en test_en 0 0")
     L.append("vtclk tclk 0 0")
     L.append("vtsi tsi 0 0")
