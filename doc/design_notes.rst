@@ -176,14 +176,14 @@ Offset procedure
   transient is stopped, a strobe source puts breakpoints through each read
   window, and the session saves six vectors. Ten repeat reads 1 mV either
   side of each found offset, after opposite decisions, now gate each
-  sample. On the schematic slice one sample ran to its end with 2.99 mV
-  in 726 s of CPU, and the next stopped at its step limit (``signoff sim
-  signoff/kilrow.toml procedure --corner tt --samples 2``). On the drawn
-  slice the samples of the 20-sample run stop at the repeat reads of the
-  bitline reference, for example offsets of +0.008 mV read as
+  sample. On the first drawing of the slice, before its drivers were
+  resized, one sample ran to its end with 2.99 mV in 726 s of CPU, and the
+  next stopped at its step limit (``signoff sim signoff/kilrow.toml
+  procedure --corner tt --samples 2``). On the resized slice the samples
+  of a 20-sample run stop at the repeat reads of the bitline reference, for example offsets of +0.008 mV read as
   [1, 0, 0, 0, 0, 0, 0, 0, 0, 0] where they should alternate, in 130 to
-  165 s of CPU each. The reads after a decision favour that decision,
-  which the offset bench also shows as repeat misses (up to 2 of its
+  165 s of CPU each. The reads after a decision appear to favour that
+  decision, which the offset bench also shows as repeat misses (up to 2 of its
   repeat reads in a sample). The cause is not isolated, and the row stays
   open.
 
@@ -591,3 +591,12 @@ the earlier offset deck.
   extraction of the same deck. DRC and LVS stay clean and the slice keeps
   its 92.2 x 40.3 um. The figures in the table above are from before this
   change, and the signoff run of the commit replaces them in the README.
+  ``make crossings`` (doc/crossings.rst) and the macro figures of the
+  timing notes above were also run on the first drawing, before this
+  change.
+- The analog configuration's offset_sigma failed in the first clean-clone
+  CI run (``.ci/run`` of 6c0e9b6) although its figure was 5.48 mV against
+  12 mV. Cause: its offset bench also holds the bit cells, precharge, mux,
+  write driver and timing block, which are not drawn, and a row of kind
+  analog must hold on extracted netlists. The row is on the pending list
+  with its figure, since those blocks are not meant to be drawn.

@@ -42,7 +42,7 @@ The blocks are hand-written SPICE subcircuits in `spice/`. The sense slice is al
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit 6c0e9b6 with an empty HOME (`signoff run signoff/kilrow.toml`). The benches marked extracted simulate the drawn sense slice as Magic extracts it (capacitance only) with every other block on its schematic, with junction areas and estimated wire loads. The buffer bench holds no slice, so it is schematic alone. The observe and leakage rows and the rows after them are the project's own rows for the design review's cases. A shortest read bench at every crossing of process, 1.62 and 1.98 V, and -40 and 125 C is recorded in doc/crossings.rst (`make crossings`).
+Every figure below is from `.ci/run` on a clean clone of commit 6c0e9b6 with an empty HOME (`signoff run signoff/kilrow.toml`). The benches marked extracted simulate the drawn sense slice as Magic extracts it (capacitance only) with every other block on its schematic, with junction areas and estimated wire loads. The buffer bench holds no slice, so it is schematic alone. The observe and leakage rows and the rows after them are the project's own rows for the design review's cases. A shortest read bench at every crossing of process, 1.62 and 1.98 V, and -40 and 125 C is recorded in doc/crossings.rst (`make crossings`, run on the first drawing of the slice, before its drivers were resized).
 
 | row | figure | limit | tt | ss_cold | ff_hot | fs_cold | sf_cold | netlist | status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ Every figure below is from `.ci/run` on a clean clone of commit 6c0e9b6 with an 
 | model_agreement, read_error_rate_stretch | model | | | | | | | | not built, pending |
 | flow_setup_slack, flow_hold_slack, flow_violations | flow | | | | | | | | not built, pending |
 
-The read energy at tt splits by supply as sense 4.18, periphery 1.40, logic 0.47 and array 0.40 pJ. The sense share is the wiring of the drawn slice, whose channel routing puts 15 to 35 fF on each of about a dozen nets that switch in every read. The same bench with the schematic slice gave 3.03 pJ (`signoff sim signoff/kilrow.toml macro --corner tt` before the slice had its layout key). `signoff run signoff/kr_sense_slice.toml` checks the drawn slice and the quad (DRC in KLayout and Magic, LVS in netgen) and judges offset_sigma on the extracted slice alone. In the same run the drawn slice and quad were clean in DRC and LVS, and offset_sigma gave 5.48 mV on the extracted slice. signoff keeps that row open because its bench also holds blocks that are not drawn (the bit cells, precharge, mux, write driver and timing block), so it stands in the pending list with its figure.
+The read energy at tt splits by supply as sense 4.18, periphery 1.40, logic 0.47 and array 0.40 pJ. The sense share is the wiring of the drawn slice, whose channel routing puts 15 to 35 fF on each of about a dozen nets that switch in every read. The same bench with the schematic slice gave 3.03 pJ (`signoff sim signoff/kilrow.toml macro --corner tt` before the slice had its layout key). `signoff run signoff/kr_sense_slice.toml` checks the drawn slice and the quad (DRC in KLayout and Magic, LVS in netgen) and judges offset_sigma with the slice extracted. In the same run the drawn slice and quad were clean in DRC and LVS, and offset_sigma gave 5.48 mV on the extracted slice. signoff keeps that row open because its bench also holds blocks that are not drawn (the bit cells, precharge, mux, write driver and timing block), so it stands in the pending list with its figure.
 
 ## Sign-off
 
@@ -101,7 +101,7 @@ Measured on this machine, one ngspice thread a run. Each figure names the run th
 | standby | two accesses and 3 us idle, 256 full cells | 3.4 to 6.5 min a corner (`make standby-corners`) | 1 |
 | offset | four slices on kr_timing's SAE, one read path, search and repeat reads in one transient | about 30 s a sample (`signoff sim signoff/kilrow.toml offset --corner tt`, 40 samples in 20 min of user time with 2 jobs) | 40, and 40 more in the analog configuration |
 | buffer | tracking, two steps, loop gain, start-up, VDD5 before VDD | about 30 s a corner (`signoff sim signoff/kilrow.toml buffer --corner tt`) | 5 |
-| procedure | four slices, test chain, one continuous transient | 130 to 165 s for a sample that stops at its repeat reads, 726 s for one that ran to its end (`signoff sim signoff/kilrow.toml procedure --corner tt --samples 2`) | 20 |
+| procedure | four slices, test chain, one continuous transient | 130 to 165 s for a sample that stops at its repeat reads, 726 s for one that ran to its end on the first drawing of the slice (`signoff sim signoff/kilrow.toml procedure --corner tt --samples 2`) | 20 |
 | observe | whole macro in test mode, 2 us wait, two-point calibration | about 4.3 min (`signoff sim signoff/kilrow.toml observe --corner tt`) | 3 |
 | leakage | whole macro, two transients | 6 to 9 min | 1 |
 | decoder | sixteen wordlines in turn | about 110 s a corner (`make decoder`) | 2 |
