@@ -264,6 +264,20 @@ run's ``run.sp`` of the offset bench.
   the slice: the procedure fails a sample on any repeat disagreement, and
   the offset bench prints its misses as ``repeat_misses`` beside
   ``vos_mv``.
+- The cause of that memory is the NAND latch. While outp and outn dip
+  together at the start of a decision, the NAND whose output holds 0 turns
+  its PMOS on, and that output rises and kicks its own input up through the
+  PMOS's gate overlap, which helps the side that won the last read. A
+  scratch copy of the offset bench searched twice in one transient, one
+  bisection after reads at +60 mV and one after reads at -60 mV, and gave
+  the threshold after a 0 above the one after a 1 by 2.34 to 2.44 mV with
+  the schematic slice (samples 65, 103 and 204) and 1.25 mV with the
+  extracted slice (sample 204). With no mismatch the two searches differ by
+  2.42 mV, so the memory is systematic. Fix: an inverter on each of outp
+  and outn, switching at 0.74 V (0.42 um PMOS, 1.68 um NMOS, DC sweep at
+  tt), below the dip, and a NOR latch behind them. The same scratch runs
+  then gave -0.22 to -0.27 mV with 0.84 um inverter PMOS and -0.09 mV with
+  0.42 um, and SAE to DOUT grew by about 90 ps at 60 mV of input.
 - With TEST_IN_P open, DOUT[0] stays low and the search ends with an
   end-of-range error at +63.98 mV, both with the pin bare and with the
   tester's 2 pF left on it (``pytest tests/test_procedure_bench.py -k
@@ -305,6 +319,15 @@ run's ``run.sp`` of the offset bench.
   with no breakpoint, 10 ns steps, and the first read after the operating
   point). The mean of about -5 mV in both benches is systematic and open
   in the slice.
+- With the NOR latch behind its inverters, every procedure sample ran to
+  its end and passed its repeat reads. On the schematic slice, 8 samples
+  (a scratch copy of ``signoff/kilrow.toml`` with the slice's layout key
+  removed, ``signoff sim ... procedure --corner tt -j 4``, stopped after 8
+  of 20) gave err_mv from 0.66 to 1.34 mV in 555 to 615 s of CPU each. The
+  offset bench on the same copy gave 5.21 mV sigma and a mean of +0.99 mV
+  over 40 samples, with no repeat miss. The systematic -5 mV above was the
+  earlier drawing's, whose offset with no mismatch was -5.2 mV (notes on
+  the dense slice below).
 
 Energy
 ------
@@ -341,6 +364,16 @@ Energy
   amplifiers' own reset takes about 0.54 pJ of the sense share at clock
   fall and 0.46 pJ at SAE on the schematic slice, so the row cannot be met
   from the timing block alone. Open.
+
+  Attempt 3: the slice redrawn dense, with about half the wire on every
+  net that switches in a read (notes on the dense slice below). Read
+  energy at tt fell from 6.46 to 4.75 pJ (sense 2.65, periphery 1.18,
+  logic 0.43, array 0.40), which still misses the limit. The schematic
+  slice's 3.03 pJ is the floor that wiring alone can reach, so the row
+  stays on the pending list with this figure. The remaining energy is
+  the amplifiers' reset, the gate control and SAE buffer of four slices,
+  PCH_B and WL_EN in the timing block, the bitlines of sixteen columns and
+  the input registers, and each would need a change of architecture.
 
 Macro bench coverage
 --------------------
@@ -600,3 +633,147 @@ the earlier offset deck.
   write driver and timing block, which are not drawn, and a row of kind
   analog must hold on extracted netlists. The row is on the pending list
   with its figure, since those blocks are not meant to be drawn.
+
+Dense slice
+-----------
+
+The slice is redrawn as four tiers stacked along the axis of the input
+pair, each an NMOS row and a PMOS row with two met2 channels between them.
+Every other tier is turned over, so neighbouring tiers share a rail and
+its tap ring. From the bottom:
+
+- the amplifier, with the SAE buffer at its left end and the NOR latch
+  and DOUT driver at its right end, beside the rn inverter;
+- the cut and inject gates, with the CUT inverter and the two gate
+  controls at their left;
+- the four followers in one deep n-well, each in its own p-well, with
+  their sinks;
+- the four observation gates.
+
+Each tier is mirrored about the same axis, so INP and INN, DL and DLB and
+the follower outputs climb between tiers on mirrored met3 links. A channel
+keeps its shields only across the zone that its pair nets span. Nets that
+stay outside the zone (the SAE buffer, the gate control, the NOR latch)
+take the first free track, however near the row. Switching nets that are
+their own mirror image inside the zone (saed, tail, cut_off, cut_on) take
+the tracks nearest the rows, ahead of a shield. VDD and VSS rails are
+joined by met3 straps at the slice edges. The slice measures 32.2 x
+53.4 um against 92.2 x 40.3 um, and the quad 129.0 x 53.4 um.
+
+DRC (KLayout and Magic) and LVS are clean for the slice and the quad
+(``signoff run signoff/kr_sense_slice.toml --only drc,lvs``). The wire
+capacitance below is the sum of the C elements on each net of the
+extracted slice (``signoff extract signoff/kr_sense_slice.toml
+kr_sense_slice``). The earlier drawing was extracted again with its own
+amplifier netlist in a scratch copy of the committed tree.
+
+==========  ============  ============
+net         earlier       dense
+==========  ============  ============
+SAE         24.5 fF       7.3 fF
+saeb        25.7          10.9
+sae2        10.7          4.3
+sae3b       11.0          4.2
+saed        35.0          10.2
+cut_off     29.7          7.4
+cut_on      17.2          4.1
+inj_off     26.4          9.6
+inj_on      16.7          6.2
+cutb        19.5          7.8
+outp, outn  15.6, 15.5    9.4, 9.3
+dp, dn      12.6, 12.8    8.2, 8.3
+tail        10.5          6.8
+sn, rn                    9.1, 4.5
+q, qb       16.0, 18.0    5.0, 6.6
+DOUT        4.9           2.9
+INP, INN    18.3, 18.5    14.2, 14.4
+DL, DLB     9.0, 8.8      5.9, 5.7
+all nets    590           285
+==========  ============  ============
+
+The benches below ran on the dense slice at tt unless a corner is named,
+with the other blocks on their schematics. The earlier figures are from
+the README's results for the committed drawing with the NAND latch.
+
+==================================  ==========  ==========
+figure                              earlier     dense
+==================================  ==========  ==========
+CLK to DOUT                         4.03 ns     3.56 ns
+CLK to DOUT, ss_cold                6.18 ns     5.47 ns
+dv BL at SAE, worst read            289 mV      330 mV
+dv BL at SAE, worst read, ss_cold   254 mV      288 mV
+read energy                         6.46 pJ     4.75 pJ
+of which sense supply               4.18        2.65
+of which periphery                  1.40        1.18
+of which logic                      0.47        0.43
+of which array                      0.40        0.40
+observe_tracking, worst of 3        0.14 mV     0.21 mV
+observe_disturbance, worst of 3     0.25 mV     0.09 mV
+offset sigma                        5.50 mV     7.30 mV
+offset mean                         -6.0 mV     +0.71 mV
+offset with no mismatch             -5.2 mV     +0.66 mV
+==================================  ==========  ==========
+
+The macro figures are from ``signoff sim signoff/kilrow.toml macro
+--corner tt`` (out folder ``build/runs/dense/macro_tt``) and ``--corner
+ss_cold`` (``macro_ss_cold``), the observe rows from ``signoff sim
+signoff/kilrow.toml observe --corner tt`` (``observe_tt``, 3 samples, no
+wrong bit and a clear chain). The offset sigma and mean are over 20
+samples (``signoff sim signoff/kilrow.toml offset --corner tt --samples
+20``, ``offset_tt20``) against 40 before, with every repeat read in
+agreement (repeat_misses 0 in each sample), and the offset with no
+mismatch is from ``--samples 0`` (``offset_nominal``). A copy of the
+macro deck with the slice's nodes saved (``build/runs/dense/wave``) shows,
+in the read at 60 ns, SAE at half swing at 62.14 ns, cut_off at 62.44 ns
+and saed at 62.56 ns, so the cut gates open before the tail turns on,
+and DOUT at 63.52 ns.
+
+The layout fault (``tests/faults/sense_driver_on_q.patch``, the DOUT
+driver's gates on q) follows the new script. On a patched copy of the
+tree, ``signoff sim signoff/kilrow.toml observe --corner tt --samples 0``
+gave 3 wrong bits in observe_function (``fault_observe_tt``), and the
+patched slice fails LVS in ``signoff extract``.
+
+- The first tiered drawing shorted rn to VSS. Cause: the NOR latch, the
+  first block placed to the right of a mirrored group, started at the
+  diffusion edge of the flipped rn inverter. Fix: a device gap ahead of
+  the latch.
+- KLayout flagged nsdm.1 and psdm.1 at the shared rails, because the two
+  rows' implants were a ring width (290 nm) apart. Fix: the row implants
+  stop 130 nm inside the ring's edge, past the 125 nm by which the
+  neighbour's ring implant reaches over.
+- The rail straps' via2 pads failed via2.5 (m2 enclosure of 85 nm on two
+  opposite edges). Fix: the same 370 x 280 nm met2 pad as the links.
+- In the first channel order saed lay next to INP with no shield, so its
+  rising edge reached INP alone. Fix: a shield after the nets that are
+  their own mirror image (saed, tail) and before the first pair.
+- The offset spread is wider on the dense slice: 7.30 mV over 20 samples
+  (7.79 mV over the first 10, ``offset_tt``), against 5.50 mV over 40
+  samples on the earlier drawing. The extracted netlists order their
+  devices differently, so the two sets are different mismatch draws. The
+  systematic part fell from -5.2 to +0.66 mV. The cause of the wider
+  spread is not found. A shorter integration phase, now that dp, dn, outp
+  and outn carry less wire, would give the latch and reset devices a
+  larger share, and that was not checked. The row stays met against
+  12 mV.
+- ``make offset-300`` on the dense slice gave 6.35 mV sigma and a mean of
+  +0.16 mV over 300 samples, with no repeat read in disagreement, in 33
+  minutes of wall time with four jobs (128 CPU minutes). Part of the rise
+  over the schematic is the kit's mismatch model, whose threshold spread
+  grows at narrow width. In a DC operating point of 300 instances each,
+  the drain current of one 6 x 0.36 um device spread by 3.52 %, of two
+  3 um fingers by 3.79 % and of four 1.5 um fingers by 4.16 %. The
+  schematic slice with its devices split as drawn (input pair in four
+  fingers, cut and inject PMOS in two, tail in two) gave 5.62 mV sigma
+  over 40 samples, against 5.21 mV unsplit with the same seeds (scratch
+  copies of the configuration, ``signoff sim ... offset --corner tt
+  --samples 40``). The rest, up to 6.35 mV, comes with the extracted
+  wiring. Two 3 um fingers a device would recover part of the first share.
+  The figure is under the 8 mV design target, so the drawing stays.
+- Still above the 8 fF aim: saeb (10.9 fF), saed (10.2), outp and outn
+  (9.4), sn (9.1) and dp and dn (8.2 and 8.3). saeb climbs from the SAE
+  buffer in the amplifier tier to the gate control in the next. sn runs
+  from its inverter at the left of the amplifier to the NOR latch at its
+  right end, past the shielded pairs. The read energy stays above its
+  2.5 pJ limit. The same bench on the schematic slice gave 3.03 pJ
+  before the output stage changed (notes on energy above).

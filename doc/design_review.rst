@@ -210,10 +210,13 @@ plotted. Each finding below was shown by a run.
        later corners while the transient is stopped. The session saves six
        vectors. Ten reads 1 mV either side of each found offset, after
        opposite decisions, must all agree, or the sample fails.
-     - procedure bench, 20 samples at tt (offset_procedure). Not met: on
-       the drawn slice the repeat reads at the bitline reference disagree,
-       so the samples stop with a repeatability error, and the row is on
-       the pending list with its attempts in the design notes.
+       The repeat reads then showed an SR latch that favoured its last
+       decision by 1.3 to 2.4 mV, so the NAND latch is replaced by an
+       inverter on each output and a NOR latch.
+     - procedure bench, 20 samples at tt on the dense slice extracted
+       (offset_procedure): every sample ran to its end with its repeat
+       reads in agreement, worst 1.68 mV. A sample takes 570 to 690 s of
+       CPU, above the 3 minute aim.
    * - F2
      - The offset bench fires SAE from a buf_2 into one amplifier and
        starts every read from a fresh operating point, while the chip
@@ -224,8 +227,10 @@ plotted. Each finding below was shown by a run.
        through a kit buffer, into four slices, and its 13 search reads,
        two warm-up reads and repeat reads run back to back in one
        transient with the latch carrying its state.
-     - offset bench, 40 samples at tt: 5.50 mV sigma in kilrow.toml and
-       5.48 mV in the analog configuration, both on the extracted slice.
+     - offset bench at tt on the dense slice extracted: 6.35 mV sigma over
+       300 samples (``make offset-300``) with no repeat read in
+       disagreement. The README gives both configurations' 40-sample
+       figures from CI.
    * - F3
      - The window overswings (175 to 691 mV across the corners), the
        wordline closes after SAE, the amplifier's tail pulls both selected
@@ -240,8 +245,9 @@ plotted. Each finding below was shown by a run.
      - macro bench at the five corners (every read judged, bitlines flat
        after SAE apart from a 60 to 90 mV step up as the cut gates open),
        ``make crossings`` at the 20 crossings with doc/crossings.rst
-       renewed. read_energy is still missed and on the pending list, with
-       its attempts in the design notes.
+       renewed, before the slice was redrawn. read_energy is still missed
+       (4.75 pJ on the dense slice) and on the pending list, with its three
+       attempts in the design notes.
    * - F4
      - dv at SAE is judged on two chosen reads, and the read of row 0 left
        140 mV at fs_cold against 175 mV printed.

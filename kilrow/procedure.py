@@ -203,9 +203,6 @@ class Stimulus:
         pairs = [" ".join(words[i:i + 2]) for i in range(0, len(words), 2)]
         return "\n+ ".join(" ".join(pairs[i:i + per_line]) for i in range(0, len(pairs), per_line))
 
-    def end_ps(self):
-        return max(corners[-1][0] for corners in self.corners.values())
-
 
 class Procedure:
     """The tester's sequence on a loaded deck, through a session (alter_vector, run_until, voltages)."""

@@ -65,7 +65,6 @@ class Row:
         self.terminals = []             # net, x, low, high in local y, whether an mcon starts it
         self.implant_runs = []          # x ranges that take the row's diffusion implant
         self.wells = []                 # local shapes of other wells
-        self.free = []                  # columns where no stub enters the channel
         self.axis = None
         self.cursor = EDGE + RING + 400
         self.low = 0
@@ -113,9 +112,8 @@ class Row:
         self.run(start, self.cursor)
 
     def tie(self):
-        """A free column on the axis of a mirrored group, 450 nm clear of both contacts."""
+        """An empty column on the axis of a mirrored group, 450 nm clear of both contacts."""
         x = self.cursor + 130
-        self.free.append(x)
         self.axis = x
         start, self.cursor = self.cursor, x + 130
         self.run(start, self.cursor)
@@ -235,24 +233,23 @@ class Row:
                 self.rect(MET1, min(x, x_climb) - 130, low - 60, max(x, x_climb) + 130, low + CONTACT + 60)
                 self.terminals.append((net, x_climb, low - 60, low + CONTACT + 60, False))
 
-        self.free.extend([columns[0], columns[-1]])
         self.axis = columns[3]
         self.clear(drain_level - 105 - 140, 340 + 50 + CONTACT + 235)
         self.cursor = climb["plus_drain"] + 130
         self.run(start, self.cursor)
 
-    def followers(self, width, length, gates, sources, drain, flip=False):
+    def followers(self, width, length, gates, sources, drain, flips):
         """Body-tied NMOS followers, each in its own p-well inside one deep n-well.
 
         Each p-well is a hole in the n-well with a p-tap ring, and the ring is
         strapped to the follower's source in li, which ties the body to the
-        source. A flipped block mirrors every pocket.
+        source. A flipped pocket is the mirror image of an unflipped one.
         """
         start = self.cursor
         deep_left = start + 1000
         pocket_left = deep_left + 1030
         pockets = []
-        for gate, source in zip(gates, sources):
+        for gate, source, flip in zip(gates, sources, flips):
             left = pocket_left + 690
             right = left + 2 * END_REGION + length
             contact_x = right + GATE_OFFSET
@@ -281,6 +278,7 @@ class Row:
         self.wells.extend(("pocket", p) for p in pockets)
         self.clear(deep[1] - 300, deep[3] + 300)
         self.cursor = deep[2] + 1000
+        return pockets
 
 
 def tap_ring(rect, inner, kind):
@@ -307,81 +305,114 @@ def tap_ring(rect, inner, kind):
 
 
 # CIRCUIT
-# Pair nets, each the mirror of the other about the amplifier's axis.
+# Pair nets, each the mirror of the other about the slice's axis.
 MIRROR = dict([("INP", "INN"), ("DL", "DLB"), ("TIP", "TIN"), ("dp", "dn"), ("outp", "outn"),
-               ("q", "qb"), ("s1", "s2"), ("fo0", "fo1"), ("fo2", "fo3"), ("OBS0", "OBS1"),
-               ("OBS2", "OBS3"), ("enb0", "enb1"), ("enb2", "enb3"), ("mid0", "mid1"), ("mid2", "mid3")])
+               ("fo0", "fo1"), ("fo2", "fo3"), ("OBS0", "OBS1"), ("OBS2", "OBS3"), ("enb0", "enb1"),
+               ("enb2", "enb3"), ("mid0", "mid1"), ("mid2", "mid3")])
 MIRROR.update({b: a for a, b in list(MIRROR.items())})
 
-# Tracks of the channels nearest the rows, in order from the row. Overlapping
-# pairs sit between shields, so both nets of a pair see the same neighbours.
-SHIELDED_PAIRS = ["shield", ("INP",), ("INN",), "shield", ("dp",), ("dn",), "shield",
-                  ("outp",), ("outn",), "shield", ("q",), ("qb",), "shield"]
+# The output inverters are mirror images, although sn and rn are routed as
+# two unrelated nets to the NOR latch at one end.
+DEVICE_MIRROR = dict(MIRROR, sn="rn", rn="sn")
+
+
+def mirrored(devices):
+    """The right half of a mirrored group, listed left to right, for flipped placement."""
+    return [(width, length, DEVICE_MIRROR.get(gate, gate), [DEVICE_MIRROR.get(net, net) for net in nets[::-1]])
+            for width, length, gate, nets in devices[::-1]]
 
 
 def amplifier(bottom, top, sae):
-    """StrongARM latch, SR latch and output driver, each row mirrored about the pair.
-
-    The driver loads qb alone, so an empty space of its width on the q side
-    keeps the rest of the row mirrored.
-    """
-    for row in (top, bottom):
-        row.spacer(2 * GATE_OFFSET + 2 * END_REGION + 150)
-    top.transistor(840, 150, "outn", ["q", "VDD"])
-    top.transistor(840, 150, "qb", ["q", "VDD"])
-    top.transistor(1000, 500, sae, ["outn", "VDD"])
-    top.transistor(1000, 500, sae, ["dp", "VDD"])
-    top.transistor(2000, 500, "outp", ["outn", "VDD"])
+    """StrongARM latch and its output inverters, mirrored about the pair."""
+    halves = {top: [(420, 150, "outn", ["sn", "VDD"]),
+                    (1000, 500, sae, ["outn", "VDD"]),
+                    (1000, 500, sae, ["dp", "VDD"]),
+                    (2000, 500, "outp", ["outn", "VDD"])],
+              bottom: [(1680, 150, "outn", ["sn", "VSS"]),
+                       (2000, 500, "outp", ["outn", "dp"]),
+                       (500, 150, sae, ["VSS", "tail"])]}
+    for row, devices in halves.items():
+        for device in devices:
+            row.transistor(*device)
     top.tie()
-    top.transistor(2000, 500, "outn", ["VDD", "outp"], flip=True)
-    top.transistor(1000, 500, sae, ["VDD", "dn"], flip=True)
-    top.transistor(1000, 500, sae, ["VDD", "outp"], flip=True)
-    top.transistor(840, 150, "q", ["VDD", "qb"], flip=True)
-    top.transistor(840, 150, "outp", ["VDD", "qb"], flip=True)
-    top.transistor(1260, 150, "qb", ["DOUT", "VDD"], flip=True)
-
-    bottom.transistor(840, 150, "outn", ["VSS", "s1"])
-    bottom.transistor(840, 150, "qb", ["s1", "q"])
-    bottom.transistor(2000, 500, "outp", ["outn", "dp"])
-    bottom.transistor(500, 150, sae, ["VSS", "tail"])
     bottom.input_pair(1500, 360, "INP", "INN", "dp", "dn", "tail")
-    bottom.transistor(500, 150, sae, ["tail", "VSS"], flip=True)
-    bottom.transistor(2000, 500, "outn", ["dn", "outp"], flip=True)
-    bottom.transistor(840, 150, "q", ["qb", "s2"], flip=True)
-    bottom.transistor(840, 150, "outp", ["s2", "VSS"], flip=True)
-    bottom.transistor(640, 150, "qb", ["VSS", "DOUT"], flip=True)
+    for row, devices in halves.items():
+        for device in mirrored(devices):
+            row.transistor(*device, flip=True)
 
 
-def gate_control(bottom, top):
-    top.transistor(420, 150, "CUT", ["cutb", "VDD"])
-    top.transistor(840, 150, "cutb", ["cut_off", "VDD"])
-    top.transistor(1680, 150, "saeb", ["cut_off", "cop"])
-    top.transistor(1680, 150, "INJ", ["cop", "VDD"])
-    top.transistor(840, 150, "cut_off", ["cut_on", "VDD"])
-    top.transistor(840, 150, "INJ", ["inj_off", "VDD"])
-    top.transistor(1680, 150, "saeb", ["inj_off", "iop"])
-    top.transistor(1680, 150, "cutb", ["iop", "VDD"])
-    top.transistor(840, 150, "inj_off", ["inj_on", "VDD"])
-    bottom.transistor(420, 150, "CUT", ["cutb", "VSS"])
-    bottom.transistor(840, 150, "cutb", ["cut_off", "con"])
-    bottom.transistor(840, 150, "saeb", ["con", "VSS"])
-    bottom.transistor(840, 150, "INJ", ["con", "VSS"])
-    bottom.transistor(420, 150, "cut_off", ["cut_on", "VSS"])
-    bottom.transistor(840, 150, "INJ", ["inj_off", "ion"])
-    bottom.transistor(840, 150, "saeb", ["ion", "VSS"])
-    bottom.transistor(840, 150, "cutb", ["ion", "VSS"])
-    bottom.transistor(420, 150, "inj_off", ["inj_on", "VSS"])
+def output_latch(bottom, top):
+    """NOR latch and the DOUT driver on qb, beside the rn inverter."""
+    for row in (bottom, top):
+        row.spacer(DEVICE_GAP)
+    top.transistor(1260, 150, "qb", ["VDD", "s1"])
+    top.transistor(1260, 150, "rn", ["s1", "q"])
+    top.transistor(1260, 150, "sn", ["qb", "s2"])
+    top.transistor(1260, 150, "q", ["s2", "VDD"])
+    top.transistor(1260, 150, "qb", ["VDD", "DOUT"])
+    bottom.transistor(640, 150, "rn", ["VSS", "q"])
+    bottom.transistor(640, 150, "qb", ["q", "VSS"])
+    bottom.transistor(640, 150, "q", ["VSS", "qb"])
+    bottom.transistor(640, 150, "sn", ["qb", "VSS"])
+    bottom.transistor(640, 150, "qb", ["VSS", "DOUT"])
 
 
 def sense_enable(bottom, top):
-    top.transistor(1680, 150, "SAE", ["saeb", "VDD"])
-    top.transistor(840, 150, "saeb", ["sae2", "VDD"])
-    top.transistor(840, 150, "sae2", ["sae3b", "VDD"])
+    top.transistor(1680, 150, "SAE", ["VDD", "saeb"])
+    top.transistor(840, 150, "saeb", ["VDD", "sae2"])
+    top.transistor(840, 150, "sae2", ["VDD", "sae3b"])
     top.transistor(1260, 150, "sae3b", ["VDD", "saed", "VDD"])
-    bottom.transistor(840, 150, "SAE", ["saeb", "VSS"])
-    bottom.transistor(420, 150, "saeb", ["sae2", "VSS"])
-    bottom.transistor(420, 150, "sae2", ["sae3b", "VSS"])
-    bottom.transistor(1260, 150, "sae3b", ["saed", "VSS"])
+    bottom.transistor(840, 150, "SAE", ["VSS", "saeb"])
+    bottom.transistor(420, 150, "saeb", ["VSS", "sae2"])
+    bottom.transistor(420, 150, "sae2", ["VSS", "sae3b"])
+    bottom.transistor(1260, 150, "sae3b", ["VSS", "saed"])
+
+
+def gate_control(bottom, top):
+    """CUT inverter, then the inject and the cut controls, the cut nearest its gates."""
+    top.transistor(420, 150, "CUT", ["VDD", "cutb"])
+    top.transistor(1680, 150, "cutb", ["VDD", "iop"])
+    top.transistor(1680, 150, "saeb", ["iop", "inj_off"])
+    top.transistor(840, 150, "INJ", ["inj_off", "VDD"])
+    top.transistor(840, 150, "inj_off", ["VDD", "inj_on"])
+    top.transistor(1680, 150, "INJ", ["VDD", "cop"])
+    top.transistor(1680, 150, "saeb", ["cop", "cut_off"])
+    top.transistor(840, 150, "cutb", ["cut_off", "VDD"])
+    top.transistor(840, 150, "cut_off", ["VDD", "cut_on"])
+    bottom.transistor(420, 150, "CUT", ["VSS", "cutb"])
+    bottom.transistor(840, 150, "saeb", ["VSS", "ion"])
+    bottom.transistor(840, 150, "cutb", ["ion", "VSS"])
+    bottom.transistor(840, 150, "INJ", ["ion", "inj_off"])
+    bottom.transistor(420, 150, "inj_off", ["VSS", "inj_on"])
+    bottom.transistor(840, 150, "saeb", ["VSS", "con"])
+    bottom.transistor(840, 150, "INJ", ["con", "VSS"])
+    bottom.transistor(840, 150, "cutb", ["con", "cut_off"])
+    bottom.transistor(420, 150, "cut_off", ["VSS", "cut_on"])
+
+
+def line_gates(bottom, top):
+    """Cut and inject gates of both lines, the cut gates outermost."""
+    left = {top: [(1500, 150, "cut_off", ["DL", "INP", "DL"]), (1500, 150, "inj_off", ["TIP", "INP", "TIP"])],
+            bottom: [(840, 150, "cut_on", ["DL", "INP"]), (840, 150, "inj_on", ["TIP", "INP"])]}
+    for row, devices in left.items():
+        for device in devices:
+            row.transistor(*device)
+        row.tie()
+        for device in mirrored(devices):
+            row.transistor(*device, flip=True)
+
+
+def followers(bottom, top):
+    """Followers of DL, INP, INN and DLB in one deep n-well, their sinks below."""
+    pockets = top.followers(840, 600, ["DL", "INP", "INN", "DLB"], ["fo0", "fo2", "fo3", "fo1"], "VDD",
+                            [False, False, True, True])
+    top.axis = (pockets[1][2] + pockets[2][0]) // 2
+    sinks = [(2000, 1000, "VBN", ["fo0", "VSS"]), (2000, 1000, "VBN", ["fo2", "VSS"])]
+    for device in sinks:
+        bottom.transistor(*device)
+    bottom.tie()
+    for device in mirrored(sinks):
+        bottom.transistor(*device, flip=True)
 
 
 def observation_gate(bottom, top, i, flip=False):
@@ -399,21 +430,13 @@ def observation_gate(bottom, top, i, flip=False):
             row.transistor(width, length, gate, nets[::-1] if flip else nets, flip=flip)
 
 
-def line_gates(bottom, top, line, test, amplifier_input, flip=False):
-    """Cut and inject gates of one side, cut gates away from the pair."""
-    order = -1 if flip else 1
-    steps = [lambda: (top.transistor(1500, 150, "cut_off", [line, amplifier_input, line], flip=flip),
-                      bottom.transistor(840, 150, "cut_on", [line, amplifier_input][::order], flip=flip)),
-             lambda: (top.transistor(1500, 150, "inj_off", [test, amplifier_input, test], flip=flip),
-                      bottom.transistor(840, 150, "inj_on", [test, amplifier_input][::order], flip=flip))]
-    for step in steps[::order]:
-        step()
-
-
-def followers(bottom, top, sources, gates, flip=False):
-    top.followers(840, 600, gates, sources, "VDD", flip=flip)
-    for source in sources:
-        bottom.transistor(2000, 1000, "VBN", [source, "VSS"][::-1 if flip else 1], flip=flip)
+def observation_gates(bottom, top):
+    observation_gate(bottom, top, 0)
+    observation_gate(bottom, top, 2)
+    bottom.tie()
+    top.tie()
+    observation_gate(bottom, top, 3, flip=True)
+    observation_gate(bottom, top, 1, flip=True)
 
 
 def measure(block):
@@ -437,37 +460,70 @@ def place(bottom, top, block, side):
         top.spacer(pads[1])
 
 
-def sense_slice():
-    """The slice, its pair nets mirrored about the amplifier's axis."""
-    bottom, top = Row("n", "VSS"), Row("p", "VDD")
-    left = [sense_enable, gate_control,
-            lambda b, t: observation_gate(b, t, 0),
-            lambda b, t: observation_gate(b, t, 2),
-            lambda b, t: followers(b, t, ["fo0", "fo2"], ["DL", "INP"]),
-            lambda b, t: line_gates(b, t, "DL", "TIP", "INP")]
-    right = [lambda b, t: line_gates(b, t, "DLB", "TIN", "INN", flip=True),
-             lambda b, t: followers(b, t, ["fo3", "fo1"], ["INN", "DLB"], flip=True),
-             lambda b, t: observation_gate(b, t, 3, flip=True),
-             lambda b, t: observation_gate(b, t, 1, flip=True)]
-    for block in left:
-        place(bottom, top, block, "left")
-
-    # AMPLIFIER
-    # Padded on both sides, so that both rows share its axis.
-    widths_and_axes = measure(lambda b, t: amplifier(b, t, "saed"))
+def centre(bottom, top, block):
+    """A mirrored block, padded on both sides so that both rows share its axis."""
+    widths_and_axes = measure(block)
     starts = widths_and_axes[4]
     before = (widths_and_axes[2] - starts[0], widths_and_axes[3] - starts[1])
     after = (widths_and_axes[0] - before[0], widths_and_axes[1] - before[1])
     half = max(before + after)
     for row, ahead in ((bottom, before[0]), (top, before[1])):
         row.spacer(half - ahead)
-    amplifier(bottom, top, "saed")
+    block(bottom, top)
     for row, behind in ((bottom, after[0]), (top, after[1])):
         row.spacer(half - behind)
 
-    for block in right:
-        place(bottom, top, block, "right")
-    return bottom, top
+
+class Tier:
+    """An NMOS row and a PMOS row with two channels between them. A flipped
+    tier has its PMOS row at the bottom, so neighbours share a rail."""
+
+    def __init__(self, left, middle, right=(), groups=(), flipped=False):
+        self.left, self.middle, self.right = left, middle, right
+        self.groups, self.flipped = groups, flipped
+        self.build(0)
+
+    def build(self, indent):
+        self.bottom, self.top = Row("n", "VSS"), Row("p", "VDD")
+        if indent:
+            self.bottom.spacer(indent)
+            self.top.spacer(indent)
+        for block in self.left:
+            place(self.bottom, self.top, block, "left")
+        centre(self.bottom, self.top, self.middle)
+        self.axis = self.bottom.axis
+        for block in self.right:
+            place(self.bottom, self.top, block, "right")
+
+
+# Tracks nearest the rows, in order from the row, for the NMOS and the PMOS
+# channel. Overlapping pairs sit between shields, so both nets of a pair see
+# the same neighbours, and each channel takes a pair in the other order. The
+# switching nets that are their own mirror image come first, so their stubs
+# stay short and the pairs' stubs cross them at mirrored places.
+AMPLIFIER_GROUPS = ([("saed",), ("tail",), "shield", ("outp",), ("outn",), "shield", ("dp",), ("dn",), "shield",
+                     ("INP",), ("INN",), "shield"],
+                    [("saed",), "shield", ("outn",), ("outp",), "shield", ("dn",), ("dp",), "shield"])
+LINE_GATE_GROUPS = ([("cut_on",), ("cut_off",), ("inj_on",), ("TIP",), ("TIN",), "shield"],
+                    [("cut_off",), ("cut_on",), ("inj_off",), ("TIN",), ("TIP",), "shield"])
+
+
+def sense_slice():
+    """The slice as four tiers from the bottom, each mirrored about one axis.
+
+    The amplifier between its SAE buffer and its output latch, then the cut
+    and inject gates with their control, then the followers, then the
+    observation gates.
+    """
+    tiers = [Tier([sense_enable], lambda b, t: amplifier(b, t, "saed"), [output_latch], AMPLIFIER_GROUPS,
+                  flipped=True),
+             Tier([gate_control], line_gates, groups=LINE_GATE_GROUPS),
+             Tier([], followers, flipped=True),
+             Tier([], observation_gates)]
+    axis = max(tier.axis for tier in tiers)
+    for tier in tiers:
+        tier.build(axis - tier.axis)
+    return tiers
 
 
 # ASSEMBLY
@@ -477,7 +533,8 @@ class Drawing:
         self.labels = []
 
     def rect(self, layer, x0, y0, x1, y1):
-        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
+        self.cell.add(gdstk.rectangle((min(x0, x1) / 1000, min(y0, y1) / 1000),
+                                      (max(x0, x1) / 1000, max(y0, y1) / 1000),
                                       layer=layer[0], datatype=layer[1]))
 
     def label(self, layer, net, x0, y0, x1, y1):
@@ -487,24 +544,26 @@ class Drawing:
                                   layer=TEXT[layer][0], texttype=TEXT[layer][1]))
 
 
-def pack(items, first):
+def pack(items, first, occupied=None):
     """Tracks from index first up; items whose spans keep 600 nm apart share a track.
 
     An item is a list of nets and a list of spans, so a mirrored pair can take
-    one track as two spans.
+    one track as two spans. occupied holds the spans already on each track.
     """
-    occupied, tracks = [], {}
+    occupied = [[] for _ in range(first)] if occupied is None else occupied
+    tracks = {}
     for nets, spans in sorted(items, key=lambda item: min(low for low, _ in item[1])):
-        for k, taken in enumerate(occupied):
+        k = first
+        while True:
+            if k == len(occupied):
+                occupied.append([])
             if all(low >= high_taken + 600 or low_taken >= high + 600
-                   for low, high in spans for low_taken, high_taken in taken):
+                   for low, high in spans for low_taken, high_taken in occupied[k]):
                 break
-        else:
-            k = len(occupied)
-            occupied.append([])
+            k += 1
         occupied[k].extend(spans)
-        tracks.update((net, first + k) for net in nets)
-    return tracks, first + len(occupied)
+        tracks.update((net, k) for net in nets)
+    return tracks, len(occupied)
 
 
 def symmetric(xs, axis):
@@ -515,9 +574,10 @@ def symmetric(xs, axis):
 class Channel:
     """Met2 tracks beside one row, reached by met1 stubs from that row.
 
-    From the row outwards: the shielded groups, then nets that are their own
-    mirror image or mirrored pairs, a shield, and last the nets of the
-    blocks at the ends, which have no mirror image.
+    The pair nets and the nets that are their own mirror image lie in a zone
+    about the axis. From the row outwards come the shielded groups, then the
+    mirrored nets, a shield, and the other nets that enter the zone. Nets that
+    stay outside the zone take the first free track, however near the row.
     """
 
     def __init__(self, row, axis, width):
@@ -540,22 +600,49 @@ class Channel:
             if partner in spans and net not in forced:
                 low, high = self.mirror(*spans[partner])
                 spans[net] = (min(spans[net][0], low), max(spans[net][1], high))
-        self.spans = spans
+
+        # MIRRORED ZONE
+        def self_mirrored(net):
+            return symmetric(self.nets[net] + links.get(net, []), self.axis)
+
+        paired = [n for n in spans if n not in forced and (MIRROR.get(n) in spans or self_mirrored(n))]
+        reach = max((abs(x - self.axis) for n in paired for x in spans[n]), default=0)
+        self.zone = (self.axis - reach - 300, self.axis + reach + 300)
+
+        def enters(span):
+            return span[0] < self.zone[1] + 600 and span[1] > self.zone[0] - 600
 
         # SHIELDED GROUPS
-        self.tracks, self.shields, k = {}, [], 0
-        for entry in groups:
-            present = [n for n in entry if n in spans] if entry != "shield" else []
-            if entry == "shield":
+        # A net of a group with no mirror image is made symmetric inside the
+        # zone. A shield is left out where no track lies between it and the
+        # row or the last shield.
+        occupied = []
+        self.tracks, self.shields = {}, []
+
+        def shield():
+            k = len(occupied)
+            if k > 0 and k - 1 not in self.shields:
                 self.shields.append(k)
-            elif not present:
+                occupied.append([self.zone])
+
+        for entry in groups:
+            if entry == "shield":
+                shield()
+                continue
+            present = [n for n in entry if n in spans]
+            if not present:
                 continue
             for net in present:
-                self.tracks[net] = k
-            k += 1
+                low, high = spans[net]
+                inside = max(low, self.zone[0]), min(high, self.zone[1])
+                if net not in forced and MIRROR.get(net) not in spans and inside[0] < inside[1]:
+                    image = self.mirror(*inside)
+                    spans[net] = (min(low, image[0]), max(high, image[1]))
+                self.tracks[net] = len(occupied)
+            occupied.append([spans[net] for net in present])
 
         # MIRRORED AND ASYMMETRIC NETS
-        mirrored, asymmetric = [], []
+        mirrored, entering, outside = [], [], []
         for net in sorted(spans):
             if net in self.tracks:
                 continue
@@ -569,92 +656,201 @@ class Channel:
                     mirrored.append(([net, partner], [spans[net], spans[partner]]))
             elif net in forced:
                 mirrored.append(([net], [spans[net]]))
-            elif symmetric(self.nets[net] + links.get(net, []), self.axis):
+            elif self_mirrored(net):
                 low, high = spans[net]
                 spans[net] = (min(low, self.mirror(low, high)[0]), max(high, self.mirror(low, high)[1]))
                 mirrored.append(([net], [spans[net]]))
+            elif enters(spans[net]):
+                entering.append(([net], [spans[net]]))
             else:
-                asymmetric.append(([net], [spans[net]]))
-        packed, k = pack(mirrored, k)
+                outside.append(([net], [spans[net]]))
+        packed, _ = pack(mirrored, len(occupied), occupied)
         self.tracks.update(packed)
-        if asymmetric:
-            self.shields.append(k)
-            packed, k = pack(asymmetric, k + 1)
-            self.tracks.update(packed)
-        self.count = k
+        # Only a pair needs a shield between it and the nets that enter the
+        # zone from one side.
+        last = len(occupied) - 1
+        if entering and any(MIRROR.get(n) in spans for n, k in self.tracks.items() if k == last):
+            shield()
+        packed, _ = pack(entering, len(occupied), occupied)
+        self.tracks.update(packed)
+        packed, _ = pack(outside, 0, occupied)
+        self.tracks.update(packed)
+        self.spans = spans
+        self.count = len(occupied)
+
+    def tie_columns(self, inner_left, inner_right):
+        """Columns for the shield ties inside the zone, mirrored where possible, clear of every stub."""
+        used = [x for _, x, *_ in self.row.terminals]
+        low, high = max(self.zone[0], inner_left) + 400, min(self.zone[1], inner_right) - 400
+        for offset in range(0, high - low, 50):
+            columns = sorted({self.axis - offset, self.axis + offset})
+            if all(low <= x <= high and all(abs(x - u) >= 450 for u in used) for x in columns):
+                return columns
+        raise ValueError("no free column for the shield ties")
 
 
-def link_slots(bottom, top, axis, inner_left, inner_right):
-    """Met3 links between the channels, mirrored for pair nets and symmetric nets."""
-    slots = set()
-    for j in range(200):
-        for x in (axis - 350 - LINK_PITCH * j, axis + 350 + LINK_PITCH * j):
-            if inner_left + 400 <= x <= inner_right - 400:
-                slots.add(x)
-    links = {}
-    crossing = set(bottom.nets) & set(top.nets)
+def link_slots(channels, axis, inner_left, inner_right):
+    """Met3 links through the channels that a net reaches, mirrored for pair nets and symmetric nets.
 
-    def terminals(net):
-        return bottom.nets[net] + top.nets[net]
+    A link occupies its slot from the lowest to the highest channel it lands
+    in, and passes over the channels and rows between them.
+    """
+    slots = [x for j in range(200) for x in (axis - 350 - LINK_PITCH * j, axis + 350 + LINK_PITCH * j)
+             if inner_left + 500 <= x <= inner_right - 500]
+    taken = {x: [] for x in slots}
+    reach, terminals = {}, {}
+    for i, channel in enumerate(channels):
+        for net, xs in channel.nets.items():
+            reach.setdefault(net, []).append(i)
+            terminals.setdefault(net, []).extend(xs)
+    crossing = {net for net, found in reach.items() if len(found) > 1}
 
     def centre(net):
-        return sum(terminals(net)) / len(terminals(net))
+        return sum(terminals[net]) / len(terminals[net])
 
     def twofold(net):
-        return MIRROR.get(net) in crossing or symmetric(terminals(net), axis)
+        return MIRROR.get(net) in crossing or symmetric(terminals[net], axis)
 
+    def free(x, low, high):
+        return x in taken and all(high < a or b < low for a, b in taken[x])
+
+    links = {}
     for net in sorted(crossing, key=lambda n: (not twofold(n), abs(centre(n) - axis), n)):
         if net in links:
             continue
+        partner = MIRROR.get(net) if MIRROR.get(net) in crossing else None
+        found = reach[net] + (reach[partner] if partner else [])
+        low, high = min(found), max(found)
         if twofold(net):
-            choices = [x for x in slots if 2 * axis - x in slots and x < axis]
-            target = centre(net) if MIRROR.get(net) in crossing else min(terminals(net))
+            choices = [x for x in slots if x < axis and free(x, low, high) and free(2 * axis - x, low, high)]
+            target = min(centre(net), 2 * axis - centre(net)) if partner else min(terminals[net])
             slot = min(choices, key=lambda x: (abs(x - target), x))
-            slots -= {slot, 2 * axis - slot}
-            if MIRROR.get(net) in crossing:
+            taken[slot].append((low, high))
+            taken[2 * axis - slot].append((low, high))
+            if partner:
                 near, far = (slot, 2 * axis - slot) if centre(net) <= axis else (2 * axis - slot, slot)
-                links[net], links[MIRROR[net]] = [near], [far]
+                links[net], links[partner] = [near], [far]
             else:
                 links[net] = [slot, 2 * axis - slot]
         else:
             # A net with no mirror image crosses at its terminal farthest from
             # the axis, which lies in the blocks at the ends, so its link
             # passes no mirrored track on one side alone.
-            far = max(terminals(net), key=lambda x: abs(x - axis))
-            slot = min(slots, key=lambda x: (abs(x - far), x))
-            slots.discard(slot)
+            far = max(terminals[net], key=lambda x: abs(x - axis))
+            slot = min((x for x in slots if free(x, low, high)), key=lambda x: (abs(x - far), x))
+            taken[slot].append((low, high))
             links[net] = [slot]
-    return links
+    return links, reach
 
 
-def assemble(name, bottom, top, ports, groups=(), shared=()):
-    """Rings, rails, channels, shields and links around a bottom and a top row."""
+def assemble(name, tiers, ports, shared=()):
+    """Rings, rails, channels, shields and links around the rows of every tier."""
     drawing = Drawing(name)
-    rect = drawing.rect
+    rows = [row for tier in tiers for row in (tier.bottom, tier.top)]
     inner_left = EDGE + RING
-    inner_right = snap(max(bottom.cursor, top.cursor) + 400)
+    inner_right = snap(max(row.cursor for row in rows) + 400)
     width = inner_right + RING + EDGE
-    axis = bottom.axis
+    axis = tiers[0].axis
 
-    # CHANNELS
-    below, above = Channel(bottom, axis, width), Channel(top, axis, width)
-    links = link_slots(below, above, axis, inner_left, inner_right)
-    # The top channel takes each shielded pair in the other order, so neither
-    # net of a pair has the longer stubs in both channels.
-    swapped = [tuple(MIRROR[n] for n in e) if e != "shield" and len(e) == 1 else e for e in groups]
-    below.assign(links, groups, {n for n in shared if n in below.nets})
-    above.assign(links, swapped, {n for n in shared if n in above.nets and n not in below.nets})
+    # CHANNELS, BOTTOM UP
+    channels = []
+    for tier in tiers:
+        tier.below, tier.above = Channel(tier.bottom, axis, width), Channel(tier.top, axis, width)
+        channels.extend([tier.above, tier.below] if tier.flipped else [tier.below, tier.above])
+    links, reach = link_slots(channels, axis, inner_left, inner_right)
+    forced = {}
+    for net in shared:
+        if net in reach:
+            forced.setdefault(reach[net][0], set()).add(net)
 
-    # ROW PLACEMENT
-    # The bottom row's frame is the drawing's, the top row's is mirrored in y.
-    vss_rail = EDGE + RAIL // 2
-    bottom_base = vss_rail + RING // 2 - bottom.low
+    for tier in tiers:
+        for channel, groups in zip((tier.below, tier.above), tier.groups or ([], [])):
+            landing = {net: xs for net, xs in links.items() if net in channel.nets}
+            channel.assign(landing, groups, forced.get(channels.index(channel), set()))
+
+    pads = {}
+    rails = {"VDD": [], "VSS": []}
+    offset = EDGE + RAIL // 2
+    for tier in tiers:
+        offset = draw_tier(drawing, tier, offset, inner_left, inner_right, width, pads, rails)
+
+    # LINKS
+    for net, slots in links.items():
+        ys = [channels[i].y[channels[i].tracks[net]] for i in reach[net]]
+        for x in slots:
+            drawing.rect(MET3, x - 150, min(ys) - 165, x + 150, max(ys) + 165)
+            for y in ys:
+                pads.setdefault(y, []).append((x - 185, x + 185))
+                drawing.rect(MET3, x - 165, y - 165, x + 165, y + 165)
+                drawing.rect(VIA2, x - 100, y - 100, x + 100, y + 100)
+
+    # RAIL STRAPS
+    # VDD rails join on met3 at the left edge and VSS rails at the right.
+    for net, x in (("VDD", 350), ("VSS", width - 350)):
+        ys = sorted(set(rails[net]))
+        if len(ys) < 2:
+            continue
+        drawing.rect(MET3, x - 150, ys[0] - 165, x + 150, ys[-1] + 165)
+        for y in ys:
+            drawing.rect(VIA1, x - 75, y - 75, x + 75, y + 75)
+            drawing.rect(MET2, x - 185, y - 140, x + 185, y + 140)
+            drawing.rect(VIA2, x - 100, y - 100, x + 100, y + 100)
+            drawing.rect(MET3, x - 165, y - 165, x + 165, y + 165)
+
+    # VIA PADS
+    # Pads closer than 300 nm along a track are merged, so no notch is left
+    # between them.
+    for y, spans in pads.items():
+        spans.sort()
+        merged = [list(spans[0])]
+        for low, high in spans[1:]:
+            if low <= merged[-1][1] + 300:
+                merged[-1][1] = max(merged[-1][1], high)
+            else:
+                merged.append([low, high])
+        for low, high in merged:
+            drawing.rect(MET2, low, y - 140, high, y + 140)
+
+    # PORT LABELS
+    for net in ports:
+        if net in ("VDD", "VSS"):
+            y = min(rails[net])
+            drawing.label(MET1, net, EDGE, y - RAIL // 2, EDGE + 1000, y + RAIL // 2)
+            continue
+        channel = next(c for c in channels if net in c.tracks)
+        low = channel.spans[net][0]
+        low = 0 if channel.spans[net] == (0, width) else low - 200
+        y = channel.y[channel.tracks[net]]
+        drawing.label(MET2, net, low + 100, y - TRACK_WIDTH // 2, low + 500, y + TRACK_WIDTH // 2)
+
+    drawing.width = width
+    drawing.height = offset + RAIL // 2 + EDGE
+    return drawing
+
+
+def draw_tier(drawing, tier, offset, inner_left, inner_right, width, pads, rails):
+    """Draw one tier from its lower rail at offset, and return its upper rail."""
+    bottom, top, below, above = tier.bottom, tier.top, tier.below, tier.above
+
+    # TRACKS AND ROWS, LOCAL FRAME
+    # The lower rail is at 0 and the bottom row's channel comes first. A
+    # flipped tier is turned over as it is drawn.
+    bottom_base = RING // 2 - bottom.low
     start = bottom_base + bottom.high + RING + 350
-    below.y = {k: start + k * TRACK_PITCH for k in range(below.count)}
+    below.local = {k: start + k * TRACK_PITCH for k in range(below.count)}
     top_low = start + (below.count + 1) * TRACK_PITCH
-    above.y = {k: top_low + (above.count - 1 - k) * TRACK_PITCH for k in range(above.count)}
+    above.local = {k: top_low + (above.count - 1 - k) * TRACK_PITCH for k in range(above.count)}
     top_base = top_low + (above.count - 1) * TRACK_PITCH + 350 + RING + top.high
-    vdd_rail = top_base - top.low + RING // 2
+    height = top_base - top.low + RING // 2
+
+    def to_global(y):
+        return offset + (height - y if tier.flipped else y)
+
+    def rect(layer, x0, y0, x1, y1):
+        drawing.rect(layer, x0, to_global(y0), x1, to_global(y1))
+
+    for channel in (below, above):
+        channel.y = {k: to_global(y) for k, y in channel.local.items()}
 
     # ROW SHAPES, RINGS AND WELLS
     for row, base, sign in ((bottom, bottom_base, 1), (top, top_base, -1)):
@@ -669,45 +865,46 @@ def assemble(name, bottom, top, ports, groups=(), shared=()):
         ring_implant = PSDM if ring_kind == "p" else NSDM
         place(ring_implant, 0, row.low - RING - 125, inner_left, row.high + RING + 125)
         place(ring_implant, inner_right, row.low - RING - 125, width, row.high + RING + 125)
+        # The implant keeps 130 nm clear of the rail's ring, because the
+        # neighbouring tier's ring implant reaches 125 nm past it.
         if row.well == "n":
-            place(NSDM, *inner)
-        else:
+            place(NSDM, inner_left, row.low + 130, inner_right, row.high)
+            continue
+        if row.implant_runs:
             first, last = row.implant_runs[0][0], row.implant_runs[-1][1]
             for run_start, run_stop in row.implant_runs:
                 run_start = inner_left if run_start == first else run_start - 200
                 run_stop = inner_right if run_stop == last else run_stop + 200
-                place(PSDM, run_start, row.low, run_stop, row.high)
-            pockets = [shape for kind, shape in row.wells if kind == "pocket"]
-            well_low, well_high = row.low - RING - 180, row.high + RING + 180
-            if pockets:
-                pocket_low, pocket_high = pockets[0][1], pockets[0][3]
-                place(NWELL, 0, well_low, width, pocket_low)
-                place(NWELL, 0, pocket_high, width, well_high)
-                edges = [0] + [x for p in pockets for x in (p[0], p[2])] + [width]
-                for x0, x1 in zip(edges[::2], edges[1::2]):
-                    place(NWELL, x0, pocket_low, x1, pocket_high)
-            else:
-                place(NWELL, 0, well_low, width, well_high)
-            for kind, shape in row.wells:
-                if kind == DNWELL:
-                    place(DNWELL, *shape)
+                place(PSDM, run_start, row.low + 130, run_stop, row.high)
+        pockets = [shape for kind, shape in row.wells if kind == "pocket"]
+        well_low, well_high = row.low - RING - 180, row.high + RING + 180
+        if pockets:
+            pocket_low, pocket_high = pockets[0][1], pockets[0][3]
+            place(NWELL, 0, well_low, width, pocket_low)
+            place(NWELL, 0, pocket_high, width, well_high)
+            edges = [0] + [x for p in pockets for x in (p[0], p[2])] + [width]
+            for x0, x1 in zip(edges[::2], edges[1::2]):
+                place(NWELL, x0, pocket_low, x1, pocket_high)
+        else:
+            place(NWELL, 0, well_low, width, well_high)
+        for kind, shape in row.wells:
+            if kind == DNWELL:
+                place(DNWELL, *shape)
 
     # RAILS
-    for net, y in (("VSS", vss_rail), ("VDD", vdd_rail)):
+    for net, y in ((bottom.rail_net, 0), (top.rail_net, height)):
         rect(MET1, 0, y - RAIL // 2, width, y + RAIL // 2)
         for x in range(inner_left - RING + 120, inner_right + RING - 120 - CONTACT + 1, 500):
             rect(MCON, x, y - 85, x + CONTACT, y + 85)
-        drawing.label(MET1, net, EDGE, y - RAIL // 2, EDGE + 1000, y + RAIL // 2)
+        rails[net].append(to_global(y))
 
     # STUBS
     # Stubs and tracks are drawn at minimum width, which keeps their coupling
     # low, and widen to pads at the contacts and vias.
-    pads = {}
-
     def via1(x, y):
         rect(MET1, x - 130, y - 160, x + 130, y + 160)
         rect(VIA1, x - 75, y - 75, x + 75, y + 75)
-        pads.setdefault(y, []).append((x - 185, x + 185))
+        pads.setdefault(to_global(y), []).append((x - 185, x + 185))
 
     for channel, base, sign in ((below, bottom_base, 1), (above, top_base, -1)):
         row = channel.row
@@ -716,10 +913,10 @@ def assemble(name, bottom, top, ports, groups=(), shared=()):
             if with_contact:
                 rect(MCON, x - 85, near, x + 85, far)
             if net == row.rail_net:
-                end = vss_rail if sign > 0 else vdd_rail
+                end = 0 if sign > 0 else height
                 rect(MET1, x - 115, far + sign * 60, x + 115, end)
                 continue
-            y = channel.y[channel.tracks[net]]
+            y = channel.local[channel.tracks[net]]
             if with_contact:
                 rect(MET1, x - 115, near - sign * 60, x + 115, far + sign * 60)
             rect(MET1, x - 70, near, x + 70, y)
@@ -729,73 +926,33 @@ def assemble(name, bottom, top, ports, groups=(), shared=()):
     for channel in (below, above):
         for net, (low, high) in channel.spans.items():
             x0, x1 = (0, width) if (low, high) == (0, width) else (low - 200, high + 200)
-            y = channel.y[channel.tracks[net]]
+            y = channel.local[channel.tracks[net]]
             rect(MET2, x0, y - TRACK_WIDTH // 2, x1, y + TRACK_WIDTH // 2)
 
     # SHIELDS
-    # Full width, so neighbouring slices join them, and tied to the row's own
-    # ring through the free columns under them.
+    # Across the mirrored zone, tied to the row's own ring through columns
+    # that no stub uses.
     for channel, base, sign in ((below, bottom_base, 1), (above, top_base, -1)):
         if not channel.shields:
             continue
         for k in channel.shields:
-            y = channel.y[k]
-            rect(MET2, 0, y - TRACK_WIDTH // 2, width, y + TRACK_WIDTH // 2)
-        if not channel.row.free:
-            raise ValueError("no free column for the shield ties")
+            y = channel.local[k]
+            rect(MET2, channel.zone[0], y - TRACK_WIDTH // 2, channel.zone[1], y + TRACK_WIDTH // 2)
         ring_low = base + sign * (channel.row.high + 60)
         ring_high = base + sign * (channel.row.high + 60 + CONTACT)
-        last = channel.y[channel.shields[-1]]
-        for x in channel.row.free:
+        last = channel.local[channel.shields[-1]]
+        for x in channel.tie_columns(inner_left, inner_right):
             rect(MCON, x - 85, ring_low, x + 85, ring_high)
             rect(MET1, x - 115, ring_low - sign * 60, x + 115, ring_high + sign * 60)
             rect(MET1, x - 70, ring_low, x + 70, last)
             for k in channel.shields:
-                via1(x, channel.y[k])
-
-    # LINKS
-    for net, slots in links.items():
-        for x in slots:
-            y0, y1 = below.y[below.tracks[net]], above.y[above.tracks[net]]
-            rect(MET3, x - 150, y0 - 165, x + 150, y1 + 165)
-            for y in (y0, y1):
-                pads.setdefault(y, []).append((x - 185, x + 185))
-                rect(MET3, x - 165, y - 165, x + 165, y + 165)
-                rect(VIA2, x - 100, y - 100, x + 100, y + 100)
-
-    # VIA PADS
-    # Pads closer than 300 nm along a track are merged, so no notch is left
-    # between them.
-    for y, spans in pads.items():
-        spans.sort()
-        merged = [list(spans[0])]
-        for low, high in spans[1:]:
-            if low <= merged[-1][1] + 300:
-                merged[-1][1] = max(merged[-1][1], high)
-            else:
-                merged.append([low, high])
-        for low, high in merged:
-            rect(MET2, low, y - 140, high, y + 140)
-
-    # PORT LABELS
-    for net in ports:
-        if net in ("VDD", "VSS"):
-            continue
-        channel = below if net in below.tracks else above
-        low = channel.spans[net][0]
-        low = 0 if channel.spans[net] == (0, width) else low - 200
-        y = channel.y[channel.tracks[net]]
-        drawing.label(MET2, net, low + 100, y - TRACK_WIDTH // 2, low + 500, y + TRACK_WIDTH // 2)
-
-    drawing.width = width
-    drawing.height = vdd_rail + RAIL // 2 + EDGE
-    return drawing
+                via1(x, channel.local[k])
+    return offset + height
 
 
 SLICE_PORTS = ["DL", "DLB", "TIP", "TIN", "CUT", "INJ", "OBS0", "OBS1", "OBS2", "OBS3",
                "VBN", "BUS", "SAE", "DOUT", "VDD", "VSS"]
 SHARED = ["TIP", "TIN", "VBN", "BUS", "SAE", "VDD", "VSS"]
-SLICE_GROUPS = SHIELDED_PAIRS + [("DL", "DLB"), "shield", ("TIP",), ("TIN",), "shield"]
 
 
 def quad(slice_drawing):
@@ -827,8 +984,7 @@ def write(cell, path):
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    bottom, top = sense_slice()
-    drawing = assemble("kr_sense_slice", bottom, top, SLICE_PORTS, SLICE_GROUPS, SHARED)
+    drawing = assemble("kr_sense_slice", sense_slice(), SLICE_PORTS, SHARED)
     write(drawing.cell, folder / "kr_sense_slice.gds")
     write(quad(drawing), folder / "kr_sense_quad.gds")
 

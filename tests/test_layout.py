@@ -40,12 +40,19 @@ def test_symmetric_tells_a_mirrored_set_from_a_shifted_one():
 
 
 def test_pair_nets_are_mirror_images_about_the_axis():
-    bottom, top = layout.sense_slice()
-    assert bottom.axis == top.axis
-    for row in (bottom, top):
-        columns = {}
-        for net, x, *_ in row.terminals:
-            columns.setdefault(net, []).append(x)
-        for plus, minus in (("INP", "INN"), ("dp", "dn"), ("outp", "outn"), ("DL", "DLB")):
-            mirrored = sorted(2 * row.axis - x for x in columns[minus])
-            assert sorted(columns[plus]) == pytest.approx(mirrored, abs=5)
+    tiers = layout.sense_slice()
+    axis = tiers[0].axis
+    seen = set()
+    for tier in tiers:
+        assert tier.bottom.axis == tier.top.axis == axis
+        for row in (tier.bottom, tier.top):
+            columns = {}
+            for net, x, *_ in row.terminals:
+                columns.setdefault(net, []).append(x)
+            for plus, minus in (("INP", "INN"), ("dp", "dn"), ("outp", "outn"), ("DL", "DLB")):
+                if plus in columns or minus in columns:
+                    seen.add(plus)
+                    mirrored = sorted(2 * axis - x for x in columns.get(minus, []))
+                    assert sorted(columns.get(plus, [])) == pytest.approx(mirrored, abs=5)
+    assert seen == {"INP", "dp", "outp", "DL"}
+

@@ -131,15 +131,17 @@ def test_worst_difference_in_both_orders():
 
 
 # OPEN TEST_IN_P ON TRANSISTORS
+# This case runs a real session of about two minutes of CPU: load, warm-up,
+# the chain clear and one search on TEST_IN.
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A"
 SCHEMATICS = ["kr_precharge", "kr_colmux", "kr_write_driver", "kr_timing", "kr_sense_amp", "kr_obs_gate",
               "kr_sense_slice", "kr_test_bus", "kr_test_buffer"]
 
 
-@pytest.mark.skipif(not (KIT / "libs.tech/combined/sky130.lib.spice").exists(), reason="needs the sky130A PDK")
 def test_open_test_in_p_reports_an_error_not_an_offset(tmp_path, capsys, monkeypatch):
     root = Path(__file__).parent.parent
     monkeypatch.chdir(root)
+    assert (KIT / "libs.tech/combined/sky130.lib.spice").exists(), "PDK_ROOT must hold sky130A"
     chain = root / "build/logic/kr_test_chain.spice"
     assert chain.exists(), "make logic builds the test chain netlist that the deck includes"
     header = tmp_path / "header.spice"
