@@ -770,6 +770,14 @@ patched slice fails LVS in ``signoff extract``.
   --samples 40``). The rest, up to 6.35 mV, comes with the extracted
   wiring. Two 3 um fingers a device would recover part of the first share.
   The figure is under the 8 mV design target, so the drawing stays.
+- ``make crossings`` on the dense slice (3.9 minutes of wall time with six
+  jobs) gave no error at any of the 20 crossings, 200 to 520 mV at INP
+  and at most 5.59 ns from CLK to DOUT (ss at 1.62 V and -40 C). The
+  weakest case is fs at 1.62 V and 125 C, at 200 mV, and the sf case at
+  1.62 V and -40 C gives 423 mV. The macro bench at ff_hot, fs_cold and
+  sf_cold (``signoff sim signoff/kilrow.toml macro --corner
+  ff_hot,fs_cold,sf_cold -j 3``) read every bit right, with 226 to 459 mV
+  at SAE on the bitlines and at most 4.33 ns of access time.
 - Still above the 8 fF aim: saeb (10.9 fF), saed (10.2), outp and outn
   (9.4), sn (9.1) and dp and dn (8.2 and 8.3). saeb climbs from the SAE
   buffer in the amplifier tier to the gate control in the next. sn runs

@@ -42,30 +42,30 @@ The blocks are hand-written SPICE subcircuits in `spice/`. The sense slice is al
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit 6c0e9b6 with an empty HOME (`signoff run signoff/kilrow.toml`). The benches marked extracted simulate the drawn sense slice as Magic extracts it (capacitance only) with every other block on its schematic, with junction areas and estimated wire loads. The buffer bench holds no slice, so it is schematic alone. The observe and leakage rows and the rows after them are the project's own rows for the design review's cases. A shortest read bench at every crossing of process, 1.62 and 1.98 V, and -40 and 125 C is recorded in doc/crossings.rst (`make crossings`, run on the first drawing of the slice, before its drivers were resized).
+Every figure below is from `.ci/run` on a clean clone of commit 5c25eb7 with an empty HOME (`signoff run signoff/kilrow.toml`). The benches marked extracted simulate the drawn sense slice as Magic extracts it (capacitance only) with every other block on its schematic, with junction areas and estimated wire loads. The buffer bench holds no slice, so it is schematic alone. The observe and leakage rows and the rows after them are the project's own rows for the design review's cases. A shortest read bench at every crossing of process, 1.62 and 1.98 V, and -40 and 125 C is recorded in doc/crossings.rst (`make crossings`, run on the dense slice of 5c25eb7: no error, 200 to 520 mV at INP).
 
 | row | figure | limit | tt | ss_cold | ff_hot | fs_cold | sf_cold | netlist | status |
 |---|---|---|---|---|---|---|---|---|---|
 | function_typical | errors, bits | 0 | 0 |  |  |  |  | extracted | met |
 | function_corners | errors, bits | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
-| access_time | CLK to DOUT, ns | at most 8 | 4.03 | 6.18 | 3.10 | 4.98 | 3.29 | extracted | met, 23 % margin at ss_cold |
-| bitline_differential | dv BL at SAE, worst read, mV | at least 90 | 289 | 254 | 279 | 198 | 403 | extracted | met, spread 2.04 to 1 |
-| dv_inp | dv INP at SAE, worst read, mV (printed beside the row) | design 150 | 289 | 254 | 279 | 198 | 403 | extracted | printed |
-| read_energy | pJ | at most 2.5 | 6.46 |  |  |  |  | extracted | missed, pending |
-| standby_current | nA, all 256 cells in full | at most 100 | 42.4 |  |  |  |  | extracted | met |
-| offset_sigma | sigma of 40 samples, mV | at most 12 | 5.50 |  |  |  |  | extracted | met |
-| offset_procedure | worst amplifier, mV | at most 3 |  |  |  |  |  | extracted | not measured: the repeat reads at the bitline reference disagree, pending |
+| access_time | CLK to DOUT, ns | at most 8 | 3.56 | 5.47 | 2.72 | 4.33 | 2.86 | extracted | met, 32 % margin at ss_cold |
+| bitline_differential | dv BL at SAE, worst read, mV | at least 90 | 330 | 288 | 320 | 226 | 459 | extracted | met, spread 2.03 to 1 |
+| dv_inp | dv INP at SAE, worst read, mV (printed beside the row) | design 150 | 330 | 288 | 320 | 226 | 458 | extracted | printed |
+| read_energy | pJ | at most 2.5 | 4.75 |  |  |  |  | extracted | missed after three attempts, pending |
+| standby_current | nA, all 256 cells in full | at most 100 | 41.0 |  |  |  |  | extracted | met |
+| offset_sigma | sigma of 40 samples, mV | at most 12 | 6.05 |  |  |  |  | extracted | met (6.35 mV over 300 samples, `make offset-300`) |
+| offset_procedure | worst amplifier of 20 samples, mV | at most 3 | 1.68 |  |  |  |  | extracted | met |
 | buffer_tracking | mV | at most 10 | 0.028 | 0.094 | 0.069 | 0.029 | 0.034 | schematic | met |
 | buffer_settling | us | at most 2 | 0.31 | 0.29 | 0.37 | 0.27 | 0.34 | schematic | met |
 | buffer_phase_margin | deg | at least 60 | 76.7 | 87.4 | 66.1 | 88.4 | 73.3 | schematic | met |
 | logic_bench | failures | 0 | 0 |  |  |  |  | RTL | met |
 | logic_reset | unknown outputs | 0 | 0 |  |  |  |  | RTL | met |
-| access_time_slow_stretch | ns (stretch) | at most 5 |  | 6.18 |  |  |  | extracted | missed, gates nothing |
-| observe_tracking | DL1 from TEST_OUT after its follower's two-point calibration, worst of 3 samples, mV | at most 10 | 0.14 |  |  |  |  | extracted | met |
-| observe_disturbance | DL1 step when its gate closes, worst of 3 samples, mV | at most 1 | 0.25 |  |  |  |  | extracted | met |
+| access_time_slow_stretch | ns (stretch) | at most 5 |  | 5.47 |  |  |  | extracted | missed, gates nothing |
+| observe_tracking | DL1 from TEST_OUT after its follower's two-point calibration, worst of 3 samples, mV | at most 10 | 0.21 |  |  |  |  | extracted | met |
+| observe_disturbance | DL1 step when its gate closes, worst of 3 samples, mV | at most 1 | 0.093 |  |  |  |  | extracted | met |
 | observe_function | wrong DOUT bits of the other slices | 0 | 0 |  |  |  |  | extracted | met |
 | observe_chain_clear | TSO errors in the clear | 0 | 0 |  |  |  |  | extracted | met |
-| leakage_ratio | leaky over good column at TEST_IN | at least 10 |  |  | 36.3 |  |  | extracted | met |
+| leakage_ratio | leaky over good column at TEST_IN | at least 10 |  |  | 36.1 |  |  | extracted | met |
 | powerup_vdd5_current | VDD5 current with VDD at zero, nA | at most 100 | 7.6 | 6.2 | 17.4 | 5.4 | 28.7 | schematic | met |
 | powerup_test_out | highest TEST_OUT in that power-up, mV | at most 300 | 89 | 91 | 84 | 95 | 91 | schematic | met |
 | decoder_function | wrong wordlines | 0 |  | 0 | 0 |  |  | schematic | met |
@@ -75,7 +75,7 @@ Every figure below is from `.ci/run` on a clean clone of commit 6c0e9b6 with an 
 | model_agreement, read_error_rate_stretch | model | | | | | | | | not built, pending |
 | flow_setup_slack, flow_hold_slack, flow_violations | flow | | | | | | | | not built, pending |
 
-The read energy at tt splits by supply as sense 4.18, periphery 1.40, logic 0.47 and array 0.40 pJ. The sense share is the wiring of the drawn slice, whose channel routing puts 15 to 35 fF on each of about a dozen nets that switch in every read. The same bench with the schematic slice gave 3.03 pJ (`signoff sim signoff/kilrow.toml macro --corner tt` before the slice had its layout key). `signoff run signoff/kr_sense_slice.toml` checks the drawn slice and the quad (DRC in KLayout and Magic, LVS in netgen) and judges offset_sigma with the slice extracted. In the same run the drawn slice and quad were clean in DRC and LVS, and offset_sigma gave 5.48 mV on the extracted slice. signoff keeps that row open because its bench also holds blocks that are not drawn (the bit cells, precharge, mux, write driver and timing block), so it stands in the pending list with its figure.
+The read energy at tt splits by supply as sense 2.65, periphery 1.18, logic 0.43 and array 0.40 pJ. The slice is drawn dense, in four tiers of 32.2 x 53.4 um, with about half the wire of the first drawing on every net that switches in a read, which took the read from 6.46 to 4.75 pJ. The same bench with the schematic slice gave 3.03 pJ before the amplifier's output stage changed, so wiring alone cannot close the row, and it stays on the pending list after three recorded attempts (doc/design_notes.rst, Energy). `signoff run signoff/kr_sense_slice.toml` checks the drawn slice and the quad (DRC in KLayout and Magic, LVS in netgen) and judges offset_sigma with the slice extracted. In the same run the drawn slice and quad were clean in DRC and LVS, and offset_sigma gave 6.05 mV on the extracted slice. signoff keeps that row open because its bench also holds blocks that are not drawn (the bit cells, precharge, mux, write driver and timing block), so it stands in the pending list with its figure. `make offset-300` (300 samples of the offset bench on the extracted slice, 33 minutes of wall time with four jobs) gave 6.35 mV sigma and a mean of +0.16 mV, with no repeat read in disagreement.
 
 ## Sign-off
 
@@ -99,16 +99,16 @@ Measured on this machine, one ngspice thread a run. Each figure names the run th
 |---|---|---|---|
 | macro | the whole macro's pattern, slice extracted | 128 to 247 s a corner, 148 s at tt (`signoff sim signoff/kilrow.toml macro -j 2`) | 5 |
 | standby | two accesses and 3 us idle, 256 full cells | 3.4 to 6.5 min a corner (`make standby-corners`) | 1 |
-| offset | four slices on kr_timing's SAE, one read path, search and repeat reads in one transient | about 30 s a sample (`signoff sim signoff/kilrow.toml offset --corner tt`, 40 samples in 20 min of user time with 2 jobs) | 40, and 40 more in the analog configuration |
+| offset | four slices on kr_timing's SAE, one read path, search and repeat reads in one transient | about 26 s a sample (`make offset-300` with four jobs, 128.5 CPU minutes for 300 samples) | 40, and 40 more in the analog configuration |
 | buffer | tracking, two steps, loop gain, start-up, VDD5 before VDD | about 30 s a corner (`signoff sim signoff/kilrow.toml buffer --corner tt`) | 5 |
-| procedure | four slices, test chain, one continuous transient | 130 to 165 s for a sample that stops at its repeat reads, 726 s for one that ran to its end on the first drawing of the slice (`signoff sim signoff/kilrow.toml procedure --corner tt --samples 2`) | 20 |
+| procedure | four slices, test chain, one continuous transient | 570 to 690 s a sample with four jobs (`signoff sim signoff/kilrow.toml procedure --corner tt -j 4`), 684 to 817 s in `.ci/run` with eight, above the 3 minute aim | 20 |
 | observe | whole macro in test mode, 2 us wait, two-point calibration | about 4.3 min (`signoff sim signoff/kilrow.toml observe --corner tt`) | 3 |
 | leakage | whole macro, two transients | 6 to 9 min | 1 |
 | decoder | sixteen wordlines in turn | about 110 s a corner (`make decoder`) | 2 |
 | cell | read and write margin of one cell | about 1 s a sample (`make cell-margin`) | 25 |
 | logic | Icarus bench | 0.14 s | 1 |
 
-`.ci/run` on a clean clone of 6c0e9b6 took about 41 minutes of wall time on 8 cores (the spec check of kilrow.toml 1445 s, its faults 309 s, the analog configuration about 5 minutes), while a procedure run of another worker shared two of the cores, so CI misses its 30 minute aim. That run stopped at the analog configuration's offset_sigma, which was not yet on the pending list. Commit 3c4ff80 adds that row and changes only documents, and its own `.ci/run` on a clean clone with an empty HOME was green in 2232 s (both configurations SIGNOFF OPEN, faults PASS, 95 pytest tests passed), with the same figures.
+`.ci/run` on a clean clone of 5c25eb7 with an empty HOME was green in 3134 s of wall time on 8 cores (52 minutes; the spec check of kilrow.toml 2567 s, its faults 279 s, the analog configuration's offset bench 178 s, 95 pytest tests passed, both configurations SIGNOFF OPEN). It misses the 30 minute aim. The procedure's 20 samples now run to their end and take about 250 CPU minutes of the 350 that the run used, so the procedure's time a sample is what would have to fall, and its attempts are in doc/design_notes.rst (Offset procedure).
 
 ## Layout of the repository
 
