@@ -505,9 +505,10 @@ Simulation time
 Drawn slice
 -----------
 
-The slice is drawn by ``layout/kr_sense_slice.py`` (``make layout``) as an
-NMOS row along VSS and a PMOS row along VDD, each inside its own tap ring,
-with two met2 channels between them. Every terminal reaches its row's
+The first drawing of the slice, by ``layout/kr_sense_slice.py`` (``make
+layout``), was one NMOS row along VSS and one PMOS row along VDD, each
+inside its own tap ring, with two met2 channels between them. The notes on
+the dense slice below describe the drawing that replaced it. Every terminal reaches its row's
 channel on a met1 stub, and a net that both rows use crosses between the
 channels on a met3 link. The slice is placed as a mirror image about the
 amplifier's axis, and the pairs that set the offset (INP and INN, dp and
@@ -522,8 +523,8 @@ both cells (``signoff run signoff/kr_sense_slice.toml --only drc,lvs``),
 and ``tests/test_layout.py`` checks that the pair nets' terminals are
 mirror images.
 
-The figures below are from the extracted slice at tt unless a corner is
-named, each from the run given in the notes that follow.
+The figures below are from that first drawing, extracted, at tt unless a
+corner is named, each from the run given in the notes that follow.
 
 ================================  ===============  ============
 figure                            drawn slice      schematic

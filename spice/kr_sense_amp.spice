@@ -42,7 +42,9 @@ xirn rn outp VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.
 
 * SR LATCH
 * NOR pair, set by sn high. Both inputs are low during reset, so the last
-* read is held.
+* read is held. q and qb rise through two PMOS in series, the slow edge, so
+* the PMOS are twice the NMOS width. Each output drives about 6 fF of wire
+* on the drawn slice, and qb also drives the DOUT driver.
 xs1pa s1 qb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xs1pb q rn s1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xs1na q rn VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
