@@ -786,3 +786,26 @@ patched slice fails LVS in ``signoff extract``.
   right end, past the shielded pairs. The read energy stays above its
   2.5 pJ limit. The same bench on the schematic slice gave 3.03 pJ
   before the output stage changed (notes on energy above).
+
+Offset bench of the drawn slice
+-------------------------------
+
+- The analog configuration (``signoff/kr_sense_slice.toml``) ran the read
+  path's offset bench, which also holds the bit cells, precharge, mux,
+  write driver and timing block. None of those is drawn, so signoff held
+  offset_sigma to their schematics and kept it open, although the slice
+  itself was extracted. Fix: the configuration gets a bench of its own,
+  ``bench/offset_slice.sp``, with the four drawn slices alone. The column
+  is replaced by its load at the data line, 21 fF on each line (AC
+  impedance of the offset bench's column at tt, sixteen cells, precharge
+  off and mux on, in a scratch deck), and SAE comes from the bench clock
+  through a kit buf_4, 3 ns after CLK rises and falling with it. The search
+  itself moved to ``bench/offset_search.inc``, which both benches include,
+  and the read path's offset bench gave the same offsets as in its last CI
+  run after the move (samples 1 and 2, 10.46 and 0.34 mV, ``signoff sim
+  signoff/kilrow.toml offset --corner tt --samples 2``).
+- The slice's own bench gave 5.73 mV sigma over 40 samples at tt with no
+  repeat read in disagreement (``signoff sim signoff/kr_sense_slice.toml
+  offset --corner tt -j 2``, about 13 s of CPU a sample). The search
+  waveforms of sample 1 were plotted (DL, INP, SAE and DOUT), and the bench
+  settles each level on the data line and at INP before SAE.

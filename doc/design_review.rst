@@ -68,8 +68,9 @@ Findings on the architecture
        kit's geometry factor.
      - serious
      - The input pair is sized from the kit's mismatch model (6 x 0.36 um).
-     - offset bench, 40 samples at tt. The 300-sample make target is not
-       run yet.
+     - offset bench, 40 samples at tt (offset_sigma), and ``make
+       offset-300`` on the dense slice extracted (6.35 mV sigma over 300
+       samples).
    * - R7
      - The CPU budget was several times low.
      - serious
@@ -101,8 +102,11 @@ Findings on the architecture
    * - R11
      - Standby at 125 C was not planned.
      - minor
-     - A make target is planned for standby at every corner.
-     - Not written yet.
+     - A make target runs the standby bench at every corner. The
+       specification holds standby at tt only, so the other corners are
+       recorded, not judged.
+     - ``make standby-corners`` (5.0 nA at ss_cold to 29.1 uA at ff_hot,
+       tabled in the design notes, Standby current).
    * - R12
      - Fifteen plain off gates leak 0.3 to 0.7 uA into the bus at ff_hot.
      - minor
@@ -115,8 +119,9 @@ Findings on the architecture
      - minor
      - A result within one step of either end is an error, and each result
        is confirmed 2 mV either side.
-     - Python tests with comparators stuck at 0, stuck at 1 and floating.
-       The ngspice case with TEST_IN_P open is not written yet.
+     - Python tests with comparators stuck at 0, stuck at 1 and floating,
+       and a pytest case that runs the procedure session in ngspice with
+       TEST_IN_P open and requires an error, not an offset.
    * - R14
      - Power-up with TEST_EN high leaves the chain random.
      - minor
@@ -178,8 +183,10 @@ Second review of the architecture
        in deep n-well).
      - The follower gain (0.98 to 0.99) is measured at tt in the sense
        slice notes, and the observe bench calibrates the observed node's
-       follower at two TEST_IN levels (see F7). Nodes below the follower's
-       range have no path, which is on the pending list.
+       follower at two TEST_IN levels (see F7). Nodes below about 0.9 V
+       are outside the follower's range and have no path to the buffer. No
+       PMOS follower is built, so this stands in the datasheet as a known
+       limit of observation.
 
 Review of the first cut
 -----------------------
@@ -299,5 +306,5 @@ plotted. Each finding below was shown by a run.
        IBIAS at VSS. The wires stay lumped, so the critical cell is the one
        whose column and row carry the most cells.
      - buffer bench at every corner (powerup_vdd5_current,
-       powerup_test_out). The TEST_IN_P-open case of the procedure in ngspice
-       is not written and is on the pending list.
+       powerup_test_out), and the pytest case of the procedure with
+       TEST_IN_P open in ngspice (see R13).

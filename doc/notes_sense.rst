@@ -210,6 +210,7 @@ Open items
   a data line that droops further than that reads low.
 - The offset has been run at tt alone, as the row requires. No corner or
   crossing run of the offset bench was made.
-- The schematic draws each input device as one 6 um device. The layout's
-  common-centroid pair will split it, which changes the kit's geometry
-  factor, so the offset must be rerun on the drawn device.
+- The schematic draws each input device as one 6 um device. The drawn
+  common-centroid pair splits it into four 1.5 um fingers, which raises
+  the kit's mismatch factor. The offset rerun on the drawn slice is in the
+  design notes (Dense slice).
