@@ -809,3 +809,442 @@ Offset bench of the drawn slice
   offset --corner tt -j 2``, about 13 s of CPU a sample). The search
   waveforms of sample 1 were plotted (DL, INP, SAE and DOUT), and the bench
   settles each level on the data line and at INP before SAE.
+
+Datasheet
+---------
+
+- The first rerun of the buffer deck for its waveforms wrote no loop-gain
+  file. Cause: signoff writes its run.sp with the deck's indents removed,
+  so a line matched with its indent was not found and the wave line was
+  left out without an error. Fix: tools/datasheet_plots.py matches each
+  anchor line with any indent and fails when one is missing, and every
+  rerun must print the same figures as the signoff run it copies.
+- ``spec/values.csv`` of a models configuration names every figure
+  schematic, because the benches also hold blocks that are not drawn. The
+  datasheet's netlist column is taken from each bench's ``cells.spice`` in
+  the run (the extracted slice is marked there), so the rows of benches
+  that hold the slice read extracted.
+- The buffer rerun at tt (``signoff sim signoff/kilrow.toml buffer
+  --corner tt --out build/datasheet/buffer_tt``) shows TEST_OUT slewing
+  at about 7.5 V/us on the rising step from 0.3 V to VDD and overshooting
+  VDD by 0.19 V at 6.23 us before it settles to 1 mV at 0.31 us. The
+  falling step does not overshoot. The settling row holds, and the
+  overshoot is given in the datasheet.
+- The test-point map's CUT and INJ rows were checked in a scratch deck
+  (build/runs/sheet/tp: one extracted slice with its precharge, the bus
+  and the buffer, gate enables at DC, tt). DL0 stayed at 1.800 V and
+  TEST_OUT read 1.0755 V in the CUT row, and INP0 followed TEST_IN_P to
+  1.100 V with TEST_OUT at 0.386 V in the INJ row. With CUT0 clear in the CUT row, DL0 fell to
+  1.33 V, so the row tells a cut gate that conducts.
+- A run name given to ``make datasheet`` as ``SIGNOFF_RUN_NAME='`.ci/run`
+  of 5c25eb7'`` was pasted into the recipe inside double quotes, so the
+  shell ran ``.ci/run`` to substitute it. Fix: the name reaches the script
+  through the environment (``"$$SIGNOFF_RUN_NAME"`` in the recipe), which
+  the shell does not evaluate again.
+
+Logic through the flow
+----------------------
+
+The logic (input registers, column select and test chain, top kr_logic)
+goes through the stock OpenROAD flow for sky130hd by
+``flow/kr_logic_flow.py``. It is the ``flow`` bench of
+``signoff/kilrow.toml``, and ``make logic`` runs it with ``--work
+build/flow --netlist build/flow/kr_logic.v``. Every bench that includes
+``build/logic/kr_logic.spice`` then simulates the routed netlist, with the
+flow's clock tree and repairs, and with each routed net's total capacitance
+from the flow's SPEF lumped to VSS. Tap and fill cells hold no devices in
+the kit's SPICE library and are left out. The flow placed no decap and no
+antenna diode, and the script fails if it does, because the routed Verilog
+leaves physical-only cells out. The offset procedure still takes the
+synthesised kr_test_chain alone (``build/logic/kr_test_chain.spice``).
+
+The flow's settings that matter:
+
+- Corners slow and fast are the kit's ss_n40C_1v60 and ff_100C_1v95
+  views, the nearest to ss_cold (1.62 V, -40 C) and ff_hot (1.98 V,
+  125 C). The slow view is 20 mV below ss_cold, so it errs slow. The
+  flow repairs hold with a 0.1 ns margin.
+- CLK is timed at 16 ns, a 20 % margin on the 20 ns cycle of the macro
+  bench, and TCLK at 20 ns. Every path carries a 5 % derate (-early 0.95,
+  -late 1.05). A, WE and DIN change at CLK falling and TSI and TEST_EN at
+  TCLK falling, as the benches drive them.
+- The line drivers (buf_2) and the gate window's driver (nor2b_4) of
+  ``logic/cell_map.v`` stay. Their behavioural modules are read as black
+  boxes, defined by the cell map in the synthesis hook, kept through
+  flattening and marked dont_touch before floorplanning. The routed
+  netlist holds the fifteen buf_2, and the nor2b_4 drives the 24 gate
+  enables and PARK directly, as in the synthesised netlist.
+- CLK gets no clock tree, and no port gets a flow buffer (below).
+
+Row address budget (design review, S3). WL_EN must rise at least 30 %
+later than the last decoder input settles. The decoder bench on the
+synthesised logic (``make decoder``, logs in build/decoder) gives:
+
+=========  ==============  =====================  ================
+corner     CLK to WL_EN    RA to last predecoder  RA due after CLK
+=========  ==============  =====================  ================
+ss_cold    1.39 ns         0.31 ns                0.76 ns
+ff_hot     0.72 ns         0.15 ns                0.40 ns
+=========  ==============  =====================  ================
+
+The kit's Liberty is slower than its transistor models. The synthesised
+register and line driver give RA 0.535 ns after CLK in that bench at
+ss_cold, and 0.915 ns in the slow Liberty before derating, so the SDC asks
+for RA[5:2] within 0.76 x 0.915/0.535 = 1.30 ns, and for CSEL, RWE, RDIN
+and RA[1:0] (which reach the macro only through CSEL) within the WL_EN
+time with the same margin, 1.39/1.3 x 0.915/0.535 = 1.83 ns. One SDC holds
+one budget, so the fast corner is not held by the flow. The fast budget
+scales to 0.51 ns, 39 % of the slow one, while the logic's fast delay is
+about 30 % of its slow delay, so the slow budget binds. On the routed
+netlist RA comes 1.21 ns after CLK at the slow corner and 0.36 ns at the
+fast one (derated, routed parasitics), against 1.30 and 0.51 ns, and the
+decoder bench checks both corners on transistors.
+
+Attempts, each a flow run (``make -C $FLOW_HOME
+DESIGN_CONFIG=$PWD/flow/config.mk KR_ROOT=$PWD NUM_CORES=2
+WORK_HOME=build/runs/flow/scratchN``, N from 1 to 4):
+
+- The cell map was not applied. Cause: slang names each instance's module
+  apart (``kr_line_driver$kr_logic.line[0].driver``), so reading the map
+  over them replaced nothing, and the kit cells are whiteboxes that
+  flattening dissolves. Fix: the two modules are black boxes in slang, the
+  map defines them, and the two kit cells keep their hierarchy.
+- The tree builder stopped with ODB-0370 on the gate driver. Cause: TCLK
+  reaches the 24 gate enables through it, so the tree builder rewires its
+  input, which dont_touch forbids. Fix: it is released before the tree and
+  kept again after it.
+- Worst setup slack -1.77 ns at the slow corner on a gate enable (next
+  item), and -1.47 ns on CSEL. Cause: CLK's tree (two clkbuf_16, 0.58 ns)
+  and a port buffer behind each line driver put CSEL at 2.23 ns. The flow
+  also put about 3 ns of delay cells on TEST_EN for a removal check
+  against a 0 ns input delay. Fix: CLK has no tree,
+  because kr_timing takes CLK straight from the pin and the eleven
+  registers sit in a block 64 um across. The line drivers serve as the
+  port buffers, and TEST_EN and TSI arrive at TCLK falling.
+- Worst setup slack -2.46 ns, then -1.39 ns. Causes: a buf_4 that
+  synthesis inserts between each line driver and its port (SYNTH_INSBUF),
+  an output delay that asked the gate enables, which open on TCLK falling,
+  to settle by that same edge, and TEST_EN timed to the gate enables,
+  although it is raised once before the chain shifts. Fix: no inserted
+  buffers, the chain's outputs get one TCLK cycle, and TEST_EN has a false
+  path to the outputs while its recovery to the chain stays timed. The
+  first SDC also held RA to the 0.76 ns of the transistor benches, which
+  the slow Liberty misses even on the synthesised path (0.96 ns derated),
+  so the budget is now scaled as above.
+- The run in scratch4 closed.
+
+``python3 flow/kr_logic_flow.py --work build/flow --netlist
+build/flow/kr_logic.v`` gave the same netlist as scratch4, and:
+
+=======================  ========  ========
+figure                   slow      fast
+=======================  ========  ========
+setup slack, derated     0.093 ns  0.941 ns
+hold slack, derated      0.732 ns  0.231 ns
+=======================  ========  ========
+
+It left no DRC marker, open net or antenna violation, placed 139
+instances (91 logic cells and 48 taps), and took 72 s of CPU (user and
+system of the flow's children, 60 s of wall time on two threads). The
+worst setup path runs from the RA[4] register through its line driver
+to the port. The kit's ff view at 1.95 V and -40 C is faster still for
+hold, and the same report with it in place of the fast view gave 0.218 ns
+of hold slack (run by hand on build/flow).
+
+The routed netlist in the benches, run from a copy of the project with
+``build/logic/kr_logic.spice`` made from that netlist (``signoff sim
+signoff/kilrow.toml decoder --corner ss_cold`` and ``ff_hot``, and
+``macro`` at both, out folders build/runs/flow/decoder_ss_spef,
+decoder_ff_spef, macro_ss and macro_ff):
+
+=================================  ===========  ===========
+figure                             synthesised  routed
+=================================  ===========  ===========
+decoder margin, ss_cold            69.8 %       70.2 %
+decoder margin, ff_hot             80.3 %       85.2 %
+first RA edge after CLK, ss_cold   0.53 ns      0.52 ns
+macro errors, ss_cold and ff_hot   0, 0         0, 0
+access time, ss_cold               5.47 ns      5.40 ns
+access time, ff_hot                2.72 ns      2.67 ns
+dv BL at SAE, ss_cold              288 mV       291 mV
+dv BL at SAE, ff_hot               320 mV       310 mV
+=================================  ===========  ===========
+
+The synthesised decoder figures are from the logs in build/decoder, and
+its macro figures from the README's CI run, so other blocks may have
+changed between the two columns. The RA path is the same cells in both
+(CLK pin, dfxtp_1, buf_2), which is why the margin hardly moves. Without
+the wire capacitance the routed netlist gave exactly the synthesised
+margins (build/runs/flow/decoder_ss and decoder_ff). The ss_cold decoder
+waveforms (build/runs/flow/decoder_ss.png) show RA, CSEL and RWE settled
+and the predecoder outputs switched about 0.5 ns before WL_EN rises.
+
+The test chain comes out of the flow with a TCLK tree of three clkbuf_16
+stages to its 24 registers and two to the gate driver's input, so the
+gate driver sees TCLK rise a stage before the registers do and the window
+shuts ahead of the chain, as in the synthesised netlist. The observe bench on the
+routed netlist (``signoff sim signoff/kilrow.toml observe --corner tt``,
+build/runs/flow/observe_tt) met its four rows: 0.14 to 0.19 mV tracking
+error, 0.07 to 0.09 mV disturbance, and no DOUT or TSO error.
+
+The standby bench at tt gave 41.4 nA with the routed logic (README: 41.0
+nA synthesised), and the leakage bench at ff_hot a ratio of 36.1
+(build/runs/flow/standby_tt and leakage_ff).
+
+The ``flow`` bench itself (``signoff sim signoff/kilrow.toml flow``,
+build/runs/flow/bench_flow and bench_flow2) printed the figures above and
+met flow_setup_slack, flow_hold_slack and flow_violations, in 72 and 90 s
+of CPU with its corner report. ``make logic`` in a clean copy of the project
+gave the same routed netlist and SPICE file again.
+
+The logic's planted fault (``tests/faults/input_regs_falling_edge.patch``)
+clocks the input registers on CLK falling. Applied to a copy of the
+project (build/runs/flow/faultcopy), the logic bench reported 8297
+failures in 8380 checks, so logic_bench catches it. The unpatched bench
+gave 0 failures and 0 unknown outputs after reset.
+
+Read-error model
+----------------
+
+The model (``kilrow/model.py``) predicts the bitline differential and the
+probability of a wrong bit from parameters that its bench
+(``kilrow/model_bench.py``, bench ``model``) simulates at the same corner in
+the same run. Nothing is typed in or read from another bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - block simulation
+   * - read current and leakage
+     - kr_bitcell at DC: wordline high or low, both lines at VDD, at the
+       corner's temperature; the read current is also swept against the
+       wordline voltage
+   * - node capacitance
+     - the read-state column (array, precharge, mux, data line precharge,
+       write driver, extracted slice) by AC admittance at 1 MHz on every
+       discharging and leaking line
+   * - wordline and SAE timing
+     - kr_timing and kr_row_decoder with the array on the wordlines and four
+       slices on SAE and PCH_B, one read of row 15
+   * - offset spread
+     - 8 mismatch samples of the extracted slice (fixed seed 7), each
+       bisected at its data lines in one transient, 9 halvings from 16 mV
+       at VDD less 50 mV
+   * - noise estimate
+     - ``.noise`` on the nominal slice held in its integration phase, and a
+       mission-mode decision on 10 mV for the integration time
+   * - transistor reference
+     - the whole read path: timing block, decoder, array, precharge, mux,
+       write drivers and four extracted slices, row 15 of columns 3, 7, 11
+       and 15 read at once, with the fifteen other cells of each column
+       holding the opposite value
+
+The differential is dv = Q_read / C - 15 I_leak t_leak / C. Q_read is the
+cell current at the wordline's voltage, integrated over the wordline
+waveform of the timing deck. The wordline of this design closes before SAE,
+so the read charge ends with the wordline, while leakage runs from PCH_B
+rising through VDD/2 to SAE rising through VDD/2. The transistor figure is
+the macro bench's: BL less BLB at SAE rising through VDD/2, signed by the
+data, the smaller of the two columns of each data value. The agreement
+figure is the worse of the two data values.
+
+The offset is the threshold of DL - DLB above which DOUT is 1. A wrong bit
+needs offset and noise together beyond the differential in the opposite
+direction, so p = max(Q((dv0 + mu)/sigma), Q((dv1 - mu)/sigma)) with
+sigma the root sum of squares of offset spread and noise. The tail is kept
+in log10 (a continued fraction of the Mills ratio above x = 8), because
+every corner lies far below the smallest double. ``read_error_rate`` is
+printed as decimal text from its log10, and ``read_error_rate_log10`` beside
+it.
+
+The noise is an estimate, because ngspice has no periodic noise analysis and
+its devices are silent in transient. SAE is held high with the cut and
+inject gates both on, and the latch outputs are held at VDD through current
+probes, so the latch cannot regenerate while the input pair integrates. The
+differential probe current is the output. Its density is weighted by
+sinc^2(pi f t_int), the response of an integrator over t_int, and referred
+to the input by the flat-band transconductance G. t_int runs from the
+slice's delayed SAE at VDD/2 to the first latch output at 0.75 VDD in a
+mission-mode decision. The band is 1 kHz to 100 GHz: flicker noise
+dominates below about 1 MHz, and slower drift is left to the offset. G is
+50 uS at tt against a branch current of 153 uA, well below what the input
+pair would give in saturation, so the estimate errs high.
+
+``make model-curve`` runs the bench at the five corners and collects
+error rate against SAE delay (0.3 to 2 times the designed delay, wordline
+pulse and leakage window scaled together) into
+build/model-curve/error_rate_vs_sae.csv. The read charge scales linearly
+with the delay, so the long end overstates the swing (1068 mV at sf_cold
+and twice the delay, above what the cell can pull a 1.98 V line down), and
+only the short end, where the errors are, is meant for margins. At 0.3
+times the delay the worst corner is ff_hot with 7.9e-28 per read
+(``make model-curve JOBS=2``, 153 to 170 s of CPU a corner).
+
+Results of ``signoff sim signoff/kilrow.toml model --corner
+tt,ss_cold,ff_hot,fs_cold,sf_cold -j 2 --out build/runs/model/corners4``
+(slice extracted, the other blocks on their schematics). The differential
+is the worse data value, the noise is the estimate above, and the CPU time
+is the whole command at that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - I_read, uA
+     - I_leak, nA
+     - C, fF
+     - WL pulse, ns
+     - dv model, mV
+     - dv transistors, mV
+     - error, %
+     - offset sigma, mV
+     - noise estimate, mV
+     - log10 error rate
+     - CPU, s
+   * - tt
+     - 47.7
+     - 0.0029
+     - 55.95
+     - 0.439
+     - 343.3
+     - 329.0
+     - 4.3
+     - 5.15
+     - 4.1
+     - -580.3
+     - 121
+   * - ss_cold
+     - 26.4
+     - 0.0016
+     - 56.58
+     - 0.717
+     - 307.1
+     - 297.2
+     - 3.3
+     - 3.53
+     - 2.6
+     - -1042.4
+     - 131
+   * - ff_hot
+     - 61.0
+     - 1.58
+     - 56.74
+     - 0.342
+     - 340.0
+     - 318.9
+     - 7.4
+     - 6.43
+     - 6.2
+     - -307.3
+     - 139
+   * - fs_cold
+     - 24.3
+     - 0.0016
+     - 55.97
+     - 0.630
+     - 250.4
+     - 241.7
+     - 3.6
+     - 4.07
+     - 2.6
+     - -571.9
+     - 122
+   * - sf_cold
+     - 91.3
+     - 0.0044
+     - 55.36
+     - 0.350
+     - 534.0
+     - 512.6
+     - 4.2
+     - 5.12
+     - 4.6
+     - -1302.6
+     - 161
+
+- The agreement row holds at every corner, worst at ff_hot (7.4 %). The
+  worst error rate is at ff_hot, 4.87e-308 per read, so the stretch row
+  holds by about 300 decades. signoff reads every rate below the smallest
+  double as 0, so its table shows 0 for the other four corners; the
+  bench's own text and ``read_error_rate_log10`` carry the value.
+- The offset sigma at tt, 5.15 mV from 8 samples, is below the offset
+  bench's 6.05 mV from 40 samples and 6.35 mV from 300, inside the roughly
+  25 % spread of a sigma from 8 samples. The mean of the 8 samples,
+  +3.5 mV, is about two standard errors above the 300-sample mean of
+  +0.16 mV. The seed is fixed, so every corner draws the same 8 slices
+  and their means are not independent. The model counts the mean against
+  the worse data value.
+- The transistor reference reads row 15 once after the operating point.
+  The macro bench takes the worst of every read of its pattern and gives
+  less at fs_cold (226 mV) and sf_cold (459 mV) in the README's results,
+  so the reference here is not the worst read of the chip.
+
+- The first model took the read charge as I_read t_read, with the
+  wordline's edges as steps at VDD/2, and gave 374.35 mV against
+  329.02 mV on transistors at tt, 13.8 % (``signoff sim
+  signoff/kilrow.toml model --corner tt --out build/runs/model/tt2``).
+  Cause: the pass gate conducts only once the wordline is a threshold
+  above the storage node, which sits near 0.26 V in a read, and its
+  current grows with the overdrive, so the edges count less than a step
+  at VDD/2 gives them. Fix: Q_read from the cell's current swept against
+  the wordline and the timing deck's wordline waveform. The same run then
+  gave 343.26 mV, 4.3 % (``build/runs/model/tt3``), with an effective time
+  of 0.403 ns against a 0.439 ns pulse.
+- The model stays 3 to 7 % above the transistors at every corner. The
+  waveforms show the likely cause: the discharging bitline falls ahead of
+  the data line and INP behind the mux and cut gate (to 1.34 V at tt when
+  the wordline closes, then 1.47 V after charge sharing), so the cell sees
+  less drain voltage than the shared node suggests, and the model takes its
+  current at VDD. It is not modelled yet.
+- The first offset deck held 16 slices, ran at a 2 ps step and read DOUT
+  2.5 ns into each transient. Every sample read 0 and ended at +63.98 mV,
+  after 518 s of CPU (``build/runs/model/tt1``). Cause: DOUT rises about
+  1.9 ns after SAE with 10 mV at the input, after the read. The mismatch
+  expressions of the kit also take about 2 s a slice to expand (33.6 s of
+  the 41 s operating point of 16 slices). Fix: 8 slices, a 10 ps step and
+  decisions read after SAE falls.
+- A new operating point for every halving needed dynamic gmin stepping,
+  and at sf_cold it failed once before true gmin stepping converged, which
+  stops the session (``--out build/runs/model/corners1`` and
+  ``corners2``). Node sets on the latches did not help. Fix: all halvings
+  in one transient, with SAE a pulse source.
+- With a 5 ns period the amplifier had 1.9 ns of reset, and outp takes
+  about 2 ns to return to VDD through the delayed SAE and the 1 x 0.5 um
+  reset PMOS. One slice then read 0 at both +10 and -10 mV (scratch copy
+  of the offset deck at tt, build/runs/model/dbg_cont), and the decisions
+  of every sample stuck from the third halving on. Fix: a 6.5 ns period
+  with 2.4 ns of SAE. An 8 ns period gave offsets within 0.4 mV of a fresh
+  operating point for every halving (``build/runs/model/cont2``).
+- DOUT read 0.4 ns after SAE fell was still between the rails on a sample
+  whose threshold lay near zero (tt and fs_cold, ``build/runs/model/corners3``).
+  Fix: DOUT is read 1.5 ns after SAE falls, and a read still between the
+  rails (input inside the metastable window) counts as unresolved and is
+  printed, since either direction is right within the step.
+- The first noise estimate used the amplifier's metastable operating point
+  with the outputs free. The operating point latched (outp 0 V, outn
+  1.8 V), and with node sets it found the metastable point at 0.70 V but
+  gave 1.6 mV/sqrt(Hz) at 1 kHz, because the input pair sits in triode
+  there and its gain is low. With the outputs held at 0.75 VDD the gain
+  was 10.6 uS and the estimate 18.2 mV (``build/runs/model/tt3``), and
+  referring each frequency by its own gain counted output noise above the
+  amplifier's bandwidth. Fix: the outputs held at VDD, the start of
+  integration, and the flat-band gain for every frequency, which gave
+  4.1 mV at tt.
+- The planted cell fault first tried was the pull-downs typed at the pass
+  width. The kit's SRAM devices have one bin each (0.21 um for
+  special_nfet_latch), so ngspice stops with no valid model, which tests
+  nothing. Pull-downs copied from the access lines (special_nfet_pass at
+  0.14 um) left 118 mV of read margin at sf_cold (``signoff sim
+  signoff/kilrow.toml cell`` on a patched copy, build/runs/model/fault_cell3),
+  and access devices copied from the pull-downs 167 mV (fault_cell5), both
+  above the 100 mV limit. The planted fault is a gate slip instead: the
+  left pull-down's gate on its own drain
+  (tests/faults/bitcell_pulldown_gate_on_drain.patch). The cell bench's
+  measures then find no trip or flip point in any of its 25 runs, so
+  cell_read_margin and cell_write_margin are not measured and fail
+  (fault_cell6). The model bench on the same copy at tt
+  gave 4.9 uA of read current against 47.7 uA, 36.4 mV modelled against
+  18.2 mV on transistors, so model_agreement fails at 99.8 %, and
+  6.53e-7 per read (``build/runs/model/fault_model_tt``, run before the
+  offset search moved into one transient).

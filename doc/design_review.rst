@@ -172,9 +172,14 @@ Second review of the architecture
        address past WL_EN.
      - serious
      - The address settle chain holds WL_EN about 1 ns after CLK at tt,
-       more than twice the synthesised register and predecoder delay.
-     - Not built yet: the routed netlist comes with the flow, which is on
-       the pending list.
+       more than twice the synthesised register and predecoder delay. CLK
+       reaches the input registers with no tree, the line drivers serve as
+       port buffers, and the flow's SDC holds RA within the WL_EN budget,
+       scaled from the transistors to the kit's Liberty.
+     - flow bench (flow_setup_slack, 0.093 ns at the slow corner with the
+       5 % derate), and the decoder bench on the routed netlist with its
+       wire capacitance (70.2 % at ss_cold and 85.2 % at ff_hot against
+       30 %, decoder_address_margin).
    * - S4
      - An NMOS follower with its body at VSS has a gain of 0.8 to 0.85, so
        a one-point calibration leaves tens of mV of error.
