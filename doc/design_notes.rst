@@ -610,7 +610,7 @@ the earlier offset deck.
   driver's gate on q) gives 3 wrong bits in observe_function, against 0
   on the drawn slice in ``observe_tt3``. The figure is from the fault's
   copy in ``signoff run signoff/kilrow.toml --only faults`` (out folder
-  ``build/runs/layout/faults``). That run was stopped by hand while it
+  ``build/runs/layout/faults``). That run was stopped while it
   repeated the whole specification on a clean copy, so the faults check
   itself has not completed.
 - The drawn slice's wiring made the gate control and the SR latch slow
@@ -841,6 +841,12 @@ Datasheet
   shell ran ``.ci/run`` to substitute it. Fix: the name reaches the script
   through the environment (``"$$SIGNOFF_RUN_NAME"`` in the recipe), which
   the shell does not evaluate again.
+- The committed tables and plots come from the clone of ``.ci/run`` of
+  032b033, after that run: ``make model-curve JOBS=5`` and ``make datasheet
+  SIGNOFF_RUN=build/signoff SIGNOFF_RUN_NAME='.ci/run of 032b033'``. The
+  error-rate plot first drew every point below 1e-40 on a floor, which hid
+  the whole curve, since every corner lies below 1e-300 at the designed SAE
+  delay. The floor is now 1e-1500.
 
 Logic through the flow
 ----------------------
@@ -949,7 +955,7 @@ system of the flow's children, 60 s of wall time on two threads). The
 worst setup path runs from the RA[4] register through its line driver
 to the port. The kit's ff view at 1.95 V and -40 C is faster still for
 hold, and the same report with it in place of the fast view gave 0.218 ns
-of hold slack (run by hand on build/flow).
+of hold slack (report_corners.tcl run again on build/flow with that view).
 
 The routed netlist in the benches, run from a copy of the project with
 ``build/logic/kr_logic.spice`` made from that netlist (``signoff sim

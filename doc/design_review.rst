@@ -258,7 +258,7 @@ plotted. Each finding below was shown by a run.
        after SAE apart from a 60 to 90 mV step up as the cut gates open),
        ``make crossings`` at the 20 crossings with doc/crossings.rst
        renewed, before the slice was redrawn. read_energy is still missed
-       (4.75 pJ on the dense slice) and on the pending list, with its three
+       (4.86 pJ on the dense slice with the routed logic) and on the pending list, with its three
        attempts in the design notes.
    * - F4
      - dv at SAE is judged on two chosen reads, and the read of row 0 left

@@ -21,7 +21,7 @@ NOT_SET = "–"
 EXTRACTED_MARK = "kr_sense_slice, extracted by Magic"
 BENCH_KINDS = {"model": "model", "logic": "RTL", "flow": "routed logic"}
 DPI = 90
-LOG_FLOOR = -40  # error rates below 1e-40 are drawn on the floor
+LOG_FLOOR = -1500  # the model's corners reach about 1e-1300 a read, so the whole curve is drawn
 
 
 class DatasheetError(Exception):

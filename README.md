@@ -36,50 +36,58 @@ The test port follows the mixed-mode built-in self-test structure of Wurtz (Buil
      v TEST_OUT
 ```
 
-The blocks are hand-written SPICE subcircuits in `spice/`. The sense slice is also drawn, by the gdstk script `layout/kr_sense_slice.py` (`make layout`), and every bench of `signoff/kilrow.toml` simulates its extracted netlist. The drawing is below (`make layout-picture`). The logic is SystemVerilog in `rtl/`, synthesised by Yosys to sky130_fd_sc_hd and simulated in ngspice as the kit's cell netlists. The ports are those of the macro's interface, except that the core supply enters on four pins (VDD_ARRAY, VDD_PERIPHERY, VDD_SENSE, VDD_LOGIC) that are joined in the supply ring, so that a testbench can split the read energy by block.
+The blocks are hand-written SPICE subcircuits in `spice/`. The sense slice is also drawn, by the gdstk script `layout/kr_sense_slice.py` (`make layout`), and every bench of `signoff/kilrow.toml` simulates its extracted netlist. The drawing is below (`make layout-picture`). The logic is SystemVerilog in `rtl/`. `flow/kr_logic_flow.py` takes it through the kit's stock OpenROAD flow for sky130hd, timed at the slow and fast corners with a 5 % derate, and every bench that holds the logic simulates the routed netlist as the kit's cell netlists, with each routed net's capacitance lumped to VSS. The offset procedure's deck alone takes the synthesised test chain. The ports are those of the macro's interface, except that the core supply enters on four pins (VDD_ARRAY, VDD_PERIPHERY, VDD_SENSE, VDD_LOGIC) that are joined in the supply ring, so that a testbench can split the read energy by block.
 
 ![sense slice layout](doc/kr_sense_slice.png)
 
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst), with the test-point map for a test program in [doc/test_points.csv](doc/test_points.csv). `make datasheet` writes its tables and plots from the last `signoff run` and from `make model-curve`, which runs the read-error model at every corner.
+
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit 5c25eb7 with an empty HOME (`signoff run signoff/kilrow.toml`). The benches marked extracted simulate the drawn sense slice as Magic extracts it (capacitance only) with every other block on its schematic, with junction areas and estimated wire loads. The buffer bench holds no slice, so it is schematic alone. The observe and leakage rows and the rows after them are the project's own rows for the design review's cases. A shortest read bench at every crossing of process, 1.62 and 1.98 V, and -40 and 125 C is recorded in doc/crossings.rst (`make crossings`, run on the dense slice of 5c25eb7: no error, 200 to 520 mV at INP).
+Every figure below is from `.ci/run` on a clean clone of commit 032b033 with an empty HOME (`signoff run signoff/kilrow.toml` and `signoff run signoff/kr_sense_slice.toml`). The benches marked extracted simulate the drawn sense slice as Magic extracts it (capacitance only) with every other block on its schematic, with junction areas and estimated wire loads, and with the logic as the routed netlist of the stock OpenROAD flow. The buffer bench holds no slice, so it is schematic alone. The model rows come from the Python model, whose parameters its own bench simulates at the same corner, and the flow rows from the flow's own timing at its slow and fast corners. The observe and leakage rows and the rows after them are the project's own rows for the design review's cases. A shortest read bench at every crossing of process, 1.62 and 1.98 V, and -40 and 125 C is recorded in doc/crossings.rst (`make crossings`, run on the dense slice of 5c25eb7 with the synthesised logic: no error, 200 to 520 mV at INP).
 
 | row | figure | limit | tt | ss_cold | ff_hot | fs_cold | sf_cold | netlist | status |
 |---|---|---|---|---|---|---|---|---|---|
 | function_typical | errors, bits | 0 | 0 |  |  |  |  | extracted | met |
 | function_corners | errors, bits | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
-| access_time | CLK to DOUT, ns | at most 8 | 3.56 | 5.47 | 2.72 | 4.33 | 2.86 | extracted | met, 32 % margin at ss_cold |
-| bitline_differential | dv BL at SAE, worst read, mV | at least 90 | 330 | 288 | 320 | 226 | 459 | extracted | met, spread 2.03 to 1 |
-| dv_inp | dv INP at SAE, worst read, mV (printed beside the row) | design 150 | 330 | 288 | 320 | 226 | 458 | extracted | printed |
-| read_energy | pJ | at most 2.5 | 4.75 |  |  |  |  | extracted | missed after three attempts, pending |
-| standby_current | nA, all 256 cells in full | at most 100 | 41.0 |  |  |  |  | extracted | met |
+| access_time | CLK to DOUT, ns | at most 8 | 3.44 | 5.40 | 2.67 | 4.47 | 2.83 | extracted | met, 32 % margin at ss_cold |
+| bitline_differential | dv BL at SAE, worst read, mV | at least 90 | 318 | 291 | 310 | 222 | 450 | extracted | met, spread 2.03 to 1 |
+| dv_inp | dv INP at SAE, worst read, mV (printed beside the row) | design 150 | 318 | 291 | 309 | 222 | 448 | extracted | printed |
+| read_energy | pJ | at most 2.5 | 4.86 |  |  |  |  | extracted | missed after three attempts, pending |
+| standby_current | nA, all 256 cells in full | at most 100 | 41.4 |  |  |  |  | extracted | met |
 | offset_sigma | sigma of 40 samples, mV | at most 12 | 6.05 |  |  |  |  | extracted | met (6.35 mV over 300 samples, `make offset-300`) |
+| offset_sigma, drawn slices alone | sigma of 40 samples, mV (`signoff/kr_sense_slice.toml`) | at most 12 | 5.73 |  |  |  |  | extracted | met, SIGNOFF PASS |
 | offset_procedure | worst amplifier of 20 samples, mV | at most 3 | 1.68 |  |  |  |  | extracted | met |
 | buffer_tracking | mV | at most 10 | 0.028 | 0.094 | 0.069 | 0.029 | 0.034 | schematic | met |
 | buffer_settling | us | at most 2 | 0.31 | 0.29 | 0.37 | 0.27 | 0.34 | schematic | met |
 | buffer_phase_margin | deg | at least 60 | 76.7 | 87.4 | 66.1 | 88.4 | 73.3 | schematic | met |
+| model_agreement | modelled dv against the transistors', % | at most 10 | 4.33 | 3.34 | 7.42 | 3.59 | 4.19 | model | met |
 | logic_bench | failures | 0 | 0 |  |  |  |  | RTL | met |
 | logic_reset | unknown outputs | 0 | 0 |  |  |  |  | RTL | met |
-| access_time_slow_stretch | ns (stretch) | at most 5 |  | 5.47 |  |  |  | extracted | missed, gates nothing |
-| observe_tracking | DL1 from TEST_OUT after its follower's two-point calibration, worst of 3 samples, mV | at most 10 | 0.21 |  |  |  |  | extracted | met |
-| observe_disturbance | DL1 step when its gate closes, worst of 3 samples, mV | at most 1 | 0.093 |  |  |  |  | extracted | met |
+| flow_setup_slack | worst of slow and fast, 5 % derate, ns | at least 0 | 0.093 |  |  |  |  | routed | met (slow 0.093, fast 0.941) |
+| flow_hold_slack | worst of slow and fast, 5 % derate, ns | at least 0 | 0.231 |  |  |  |  | routed | met (slow 0.732, fast 0.231) |
+| flow_violations | DRC markers, open nets, antenna violations | 0 | 0 |  |  |  |  | routed | met |
+| access_time_slow_stretch | ns (stretch) | at most 5 |  | 5.40 |  |  |  | extracted | missed, gates nothing |
+| read_error_rate_stretch | wrong bits a read, log10 (stretch) | at most 1e-9 | -580 | -1042 | -307 | -572 | -1303 | model | met |
+| observe_tracking | DL1 from TEST_OUT after its follower's two-point calibration, worst of 3 samples, mV | at most 10 | 0.19 |  |  |  |  | extracted | met |
+| observe_disturbance | DL1 step when its gate closes, worst of 3 samples, mV | at most 1 | 0.091 |  |  |  |  | extracted | met |
 | observe_function | wrong DOUT bits of the other slices | 0 | 0 |  |  |  |  | extracted | met |
 | observe_chain_clear | TSO errors in the clear | 0 | 0 |  |  |  |  | extracted | met |
 | leakage_ratio | leaky over good column at TEST_IN | at least 10 |  |  | 36.1 |  |  | extracted | met |
 | powerup_vdd5_current | VDD5 current with VDD at zero, nA | at most 100 | 7.6 | 6.2 | 17.4 | 5.4 | 28.7 | schematic | met |
 | powerup_test_out | highest TEST_OUT in that power-up, mV | at most 300 | 89 | 91 | 84 | 95 | 91 | schematic | met |
-| decoder_function | wrong wordlines | 0 |  | 0 | 0 |  |  | schematic | met |
-| decoder_address_margin | WL_EN over the last decoder input, % | at least 30 |  | 69.8 | 80.3 |  |  | schematic | met |
+| decoder_function | wrong wordlines | 0 |  | 0 | 0 |  |  | schematic, routed logic | met |
+| decoder_address_margin | WL_EN over the last decoder input, % | at least 30 |  | 70.2 | 85.2 |  |  | schematic, routed logic | met |
 | cell_read_margin | worst of 5 samples a corner, mV | at least 100 | | | | | 267 (sf_cold, worst) | schematic | met |
 | cell_write_margin | worst of 5 samples a corner, mV | at least 100 | | | | 391 (fs_cold, worst) | | schematic | met |
-| model_agreement, read_error_rate_stretch | model | | | | | | | | not built, pending |
-| flow_setup_slack, flow_hold_slack, flow_violations | flow | | | | | | | | not built, pending |
 
-The read energy at tt splits by supply as sense 2.65, periphery 1.18, logic 0.43 and array 0.40 pJ. The slice is drawn dense, in four tiers of 32.2 x 53.4 um, with about half the wire of the first drawing on every net that switches in a read, which took the read from 6.46 to 4.75 pJ. The same bench with the schematic slice gave 3.03 pJ before the amplifier's output stage changed, so wiring alone cannot close the row, and it stays on the pending list after three recorded attempts (doc/design_notes.rst, Energy). `signoff run signoff/kr_sense_slice.toml` checks the drawn slice and the quad (DRC in KLayout and Magic, LVS in netgen) and judges offset_sigma with the slice extracted. In the same run the drawn slice and quad were clean in DRC and LVS, and offset_sigma gave 6.05 mV on the extracted slice. signoff keeps that row open because its bench also holds blocks that are not drawn (the bit cells, precharge, mux, write driver and timing block), so it stands in the pending list with its figure. `make offset-300` (300 samples of the offset bench on the extracted slice, 33 minutes of wall time with four jobs) gave 6.35 mV sigma and a mean of +0.16 mV, with no repeat read in disagreement.
+The read energy at tt splits by supply as sense 2.66, periphery 1.19, logic 0.44 and array 0.41 pJ. The routed logic's wire capacitance added about 0.1 pJ to the 4.75 pJ of the synthesised netlist. The slice is drawn dense, in four tiers of 32.2 x 53.4 um, with about half the wire of the first drawing on every net that switches in a read, which took the read from 6.46 to 4.75 pJ. The same bench with the schematic slice gave 3.03 pJ before the amplifier's output stage changed, so wiring alone cannot close the row, and it stays on the pending list after three recorded attempts (doc/design_notes.rst, Energy). `make offset-300` (300 samples of the offset bench on the extracted slice, 33 minutes of wall time with four jobs) gave 6.35 mV sigma and a mean of +0.16 mV, with no repeat read in disagreement.
+
+The model's stretch row is printed in log10 because every corner lies far below the smallest double. The bench prints each rate as decimal text and `read_error_rate_log10` beside it, and signoff reads the text of the four corners under 1e-308 as 0, while ff_hot reads 4.87e-308. The model's noise figure is an estimate from `.noise` (2.6 to 6.2 mV input-referred), because ngspice has no periodic noise analysis and its devices are silent in transient. Its offset spread comes from 8 fixed-seed mismatch samples of the extracted slice at each corner (5.15 mV at tt, against 6.05 mV from the 40 samples of the offset bench). The model and its parameters are described in doc/design_notes.rst (Read-error model).
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this machine. It judges the benches against the specification's rows in `signoff/kilrow.limits.toml` (kind models, the whole read path with the slice extracted) and in `signoff/kr_sense_slice.limits.toml` (kind analog, the drawn slice and quad with their DRC, LVS and extracted offset), and prints one verdict line for each. Only SIGNOFF PASS is signed off. While rows or parts are still open, the run ends with SIGNOFF OPEN and `signoff/pending` lists each one with its reason.
+The project needs `signoff`, the sign-off command of this machine. It judges the benches against the specification's rows in `signoff/kilrow.limits.toml` (kind models, the whole read path with the slice extracted) and in `signoff/kr_sense_slice.limits.toml` (kind analog, the drawn slice and quad with their DRC and LVS, and the offset of four extracted slices alone), and prints one verdict line for each. Only SIGNOFF PASS is signed off. The analog configuration ends SIGNOFF PASS. The read path ends SIGNOFF OPEN, because read_energy is missed, and `signoff/pending` lists it with its reason. The locked row carries no record of the three attempts, so `signoff run --release` cannot pass while it is missed.
 
 On a fresh machine with the kit under `$PDK_ROOT`, the main read bench runs at tt and prints its figures with
 
@@ -99,28 +107,32 @@ Measured on this machine, one ngspice thread a run. Each figure names the run th
 |---|---|---|---|
 | macro | the whole macro's pattern, slice extracted | 128 to 247 s a corner, 148 s at tt (`signoff sim signoff/kilrow.toml macro -j 2`) | 5 |
 | standby | two accesses and 3 us idle, 256 full cells | 3.4 to 6.5 min a corner (`make standby-corners`) | 1 |
-| offset | four slices on kr_timing's SAE, one read path, search and repeat reads in one transient | about 26 s a sample (`make offset-300` with four jobs, 128.5 CPU minutes for 300 samples) | 40, and 40 more in the analog configuration |
+| offset | four slices on kr_timing's SAE, one read path, search and repeat reads in one transient | about 26 s a sample (`make offset-300` with four jobs, 128.5 CPU minutes for 300 samples) | 40 |
+| offset, analog configuration | four drawn slices alone, SAE from a kit buffer, the same search | about 13 s a sample (`signoff sim signoff/kr_sense_slice.toml offset --corner tt -j 2`) | 40 |
 | buffer | tracking, two steps, loop gain, start-up, VDD5 before VDD | about 30 s a corner (`signoff sim signoff/kilrow.toml buffer --corner tt`) | 5 |
-| procedure | four slices, test chain, one continuous transient | 570 to 690 s a sample with four jobs (`signoff sim signoff/kilrow.toml procedure --corner tt -j 4`), 684 to 817 s in `.ci/run` with eight, above the 3 minute aim | 20 |
+| procedure | four slices, test chain, one continuous transient | 570 to 690 s a sample with four jobs (`signoff sim signoff/kilrow.toml procedure --corner tt -j 4`), 818 to 903 s in `.ci/run` of 032b033 with eight, above the 3 minute aim | 20 |
 | observe | whole macro in test mode, 2 us wait, two-point calibration | about 4.3 min (`signoff sim signoff/kilrow.toml observe --corner tt`) | 3 |
 | leakage | whole macro, two transients | 6 to 9 min | 1 |
 | decoder | sixteen wordlines in turn | about 110 s a corner (`make decoder`) | 2 |
 | cell | read and write margin of one cell | about 1 s a sample (`make cell-margin`) | 25 |
 | logic | Icarus bench | 0.14 s | 1 |
+| model | cell, column capacitance, timing, 8 offset samples, .noise, integration time, and a read on transistors | 141 to 161 s a corner in `.ci/run` of 032b033 | 5 |
+| flow | the stock OpenROAD flow on two threads and the corner report | 75 s in `.ci/run` of 032b033 (139 instances); `make logic` runs it once more for the benches' netlist | 1 |
 
-`.ci/run` on a clean clone of 5c25eb7 with an empty HOME was green in 3134 s of wall time on 8 cores (52 minutes; the spec check of kilrow.toml 2567 s, its faults 279 s, the analog configuration's offset bench 178 s, 95 pytest tests passed, both configurations SIGNOFF OPEN). It misses the 30 minute aim. The procedure's 20 samples now run to their end and take about 250 CPU minutes of the 350 that the run used, so the procedure's time a sample is what would have to fall, and its attempts are in doc/design_notes.rst (Offset procedure).
+`.ci/run` on a clean clone of 032b033 with an empty HOME was green in 4112 s of wall time on 8 cores (69 minutes; the spec check of kilrow.toml 3267 s, its four faults 507 s, the analog configuration 94 s, 188 pytest tests passed; kilrow SIGNOFF OPEN with read_energy alone open, kr_sense_slice SIGNOFF PASS). It misses the 30 minute aim, by more than the 52 minutes of the run before, because the model and the flow were added and the procedure samples ran slower beside them. The procedure's 20 samples take about 290 CPU minutes of the 419 that the run used, so the procedure's time a sample is what would have to fall, and its attempts are in doc/design_notes.rst (Offset procedure).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a block, and kr_macro.spice on top |
-| bench/ | ngspice testbenches (macro, column, standby, offset, buffer, procedure) |
+| bench/ | ngspice testbenches (macro, column, standby, offset, buffer, procedure and the others of `signoff/kilrow.toml`) |
 | rtl/ | input registers and test chain, with the Icarus testbench in rtl/tb |
 | logic/ | Yosys script and the netlist-to-SPICE converter |
-| kilrow/ | the tester's offset procedure and its ngspice session driver |
+| flow/ | the stock OpenROAD flow's configuration, SDC and script for the logic |
+| kilrow/ | the tester's offset procedure, its ngspice session driver, and the read-error model with its bench |
 | char/ | gm/ID, mismatch, delay and cell-current sweeps (`make tables`) |
 | layout/ | gdstk drawing of the sense slice and its quad, and the layout picture |
-| tools/ | generators of the array, the timing block and the long decks, and the crossing run (`make crossings`) |
-| doc/ | design review, design notes, block notes and the crossing table |
+| tools/ | generators of the array, the timing block and the long decks, the crossing run (`make crossings`) and the datasheet's tables and plots |
+| doc/ | datasheet and test-point map, design review, design notes, block notes and the crossing table |
 | tests/ | pytest tests, test cases and planted faults |
