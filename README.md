@@ -81,7 +81,7 @@ Every figure below is from `.ci/run` on a clean clone of commit 032b033 with an 
 | cell_read_margin | worst of 5 samples a corner, mV | at least 100 | | | | | 267 (sf_cold, worst) | schematic | met |
 | cell_write_margin | worst of 5 samples a corner, mV | at least 100 | | | | 391 (fs_cold, worst) | | schematic | met |
 
-The read energy at tt splits by supply as sense 2.66, periphery 1.19, logic 0.44 and array 0.41 pJ. The routed logic's wire capacitance added about 0.1 pJ to the 4.75 pJ of the synthesised netlist. The slice is drawn dense, in four tiers of 32.2 x 53.4 um, with about half the wire of the first drawing on every net that switches in a read, which took the read from 6.46 to 4.75 pJ. The same bench with the schematic slice gave 3.03 pJ before the amplifier's output stage changed, so wiring alone cannot close the row, and it stays on the pending list after three recorded attempts (doc/design_notes.rst, Energy). `make offset-300` (300 samples of the offset bench on the extracted slice, 33 minutes of wall time with four jobs) gave 6.35 mV sigma and a mean of +0.16 mV, with no repeat read in disagreement.
+The read energy at tt splits by supply as sense 2.66, periphery 1.19, logic 0.44 and array 0.41 pJ. The routed logic's wire capacitance added about 0.1 pJ to the 4.75 pJ of the synthesised netlist (`.ci/run` of 5c25eb7). The slice is drawn dense, in four tiers of 32.2 x 53.4 um, with about half the wire of the first drawing on every net that switches in a read, which took the read from 6.46 to 4.75 pJ. The same bench with the schematic slice gave 3.03 pJ before the amplifier's output stage changed, so wiring alone cannot close the row, and it stays on the pending list after three recorded attempts (doc/design_notes.rst, Energy). `make offset-300` (300 samples of the offset bench on the extracted slice, 33 minutes of wall time with four jobs) gave 6.35 mV sigma and a mean of +0.16 mV, with no repeat read in disagreement.
 
 The model's stretch row is printed in log10 because every corner lies far below the smallest double. The bench prints each rate as decimal text and `read_error_rate_log10` beside it, and signoff reads the text of the four corners under 1e-308 as 0, while ff_hot reads 4.87e-308. The model's noise figure is an estimate from `.noise` (2.6 to 6.2 mV input-referred), because ngspice has no periodic noise analysis and its devices are silent in transient. Its offset spread comes from 8 fixed-seed mismatch samples of the extracted slice at each corner (5.15 mV at tt, against 6.05 mV from the 40 samples of the offset bench). The model and its parameters are described in doc/design_notes.rst (Read-error model).
 
