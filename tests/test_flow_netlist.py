@@ -78,13 +78,48 @@ ROUTED_BUS["modules"]["top"]["ports"]["RA"] = {"direction": "output", "bits": [3
 ROUTED_BUS["modules"]["top"]["netnames"]["line[0].driver.A"] = {"hide_name": 0, "bits": [4]}
 
 
+# A routed SPEF cut down to three nets, written here as text
+SPEF = """*SPEF "ieee 1481-1999"
+*DESIGN "top"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 CLK
+*2 RA[0]
+*3 line\\[0\\]\\.driver\\.A
+
+*PORTS
+*1 I
+*2 O
+
+*D_NET *1 0.0066
+*CONN
+*P *1 I
+*END
+
+*D_NET *2 0.0005
+*CONN
+*P *2 O
+*END
+
+*D_NET *3 0.012
+*CONN
+*END
+"""
+
+
 def test_spef_loads_known():
-    loads = converter.read_spef_loads((ROOT / "tests/cases/flow_routed.spef").read_text())
+    loads = converter.read_spef_loads(SPEF)
     assert loads == pytest.approx({"CLK": 6.6e-15, "RA[0]": 0.5e-15, "line[0].driver.A": 12e-15})
 
 
 def test_spef_loads_become_capacitors():
-    loads = converter.read_spef_loads((ROOT / "tests/cases/flow_routed.spef").read_text())
+    loads = converter.read_spef_loads(SPEF)
     lines = converter.convert(ROUTED_BUS, "top", converter.read_cell_pins(LIBRARY), loads=loads).splitlines()
     assert "C1 CLK VSS 6.6e-15" in lines
     assert "C2 RA0 VSS 5e-16" in lines
@@ -92,7 +127,7 @@ def test_spef_loads_become_capacitors():
 
 
 def test_spef_in_femtofarads():
-    text = (ROOT / "tests/cases/flow_routed.spef").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    text = SPEF.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
     assert converter.read_spef_loads(text)["CLK"] == pytest.approx(6.6e-18)
 
 
@@ -102,7 +137,7 @@ def test_spef_in_femtofarads():
     lambda text: text.split("*D_NET")[0],
 ])
 def test_garbled_spef_fails(change):
-    text = change((ROOT / "tests/cases/flow_routed.spef").read_text())
+    text = change(SPEF)
     with pytest.raises(converter.NetlistError):
         converter.read_spef_loads(text)
 
