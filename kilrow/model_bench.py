@@ -240,16 +240,20 @@ def capacitance_deck(environment):
 
 
 # TIMING
-def timing_deck(environment):
-    """kr_timing and the row decoder, the array on the wordlines and four slices on SAE."""
-    lines = header("Kilrow model: read timing", environment)
+def read_path(environment, title, with_mux):
+    """Clock, timing block, row decoder, array with precharge, test pins at rest and four slices."""
+    lines = header(title, environment)
     lines += clock() + static_controls()
     lines += ["* TIMING AND ROW DECODE", "xtiming clk rwe sae pch_b wl_en wde vdd 0 kr_timing",
               f"xdecoder ra2 ra3 ra4 ra5 wl_en {wordlines()} vdd 0 kr_row_decoder"]
-    lines += array_and_precharge() + mission_pins()
+    lines += array_and_precharge() + mission_pins() + slices(with_mux=with_mux)
+    return lines + [f".ic {entry}" for entry in cell_levels()]
+
+
+def timing_deck(environment):
+    """kr_timing and the row decoder, the array on the wordlines and four slices on SAE."""
     # The slices load SAE and PCH_B as in the macro; their data lines sit at the precharge level.
-    lines += slices(with_mux=False)
-    lines += [f".ic {entry}" for entry in cell_levels()]
+    lines = read_path(environment, "Kilrow model: read timing", with_mux=False)
     names = ["t_wl_rise", "t_wl_fall", "t_sae", "t_pch_off", "wl_peak"]
     half = "{vdd/2}"
     lines += ["", f".tran 10p {READ_STOP_S:.4g}", ".save v(wl15) v(sae) v(pch_b) v(wl_en) v(clk)",
@@ -268,12 +272,7 @@ def timing_deck(environment):
 # COLUMN READ
 def column_read_deck(environment):
     """The read path on transistors: row 15 of the four critical columns read at once."""
-    lines = header("Kilrow model: column read on transistors", environment)
-    lines += clock() + static_controls()
-    lines += ["* TIMING AND ROW DECODE", "xtiming clk rwe sae pch_b wl_en wde vdd 0 kr_timing",
-              f"xdecoder ra2 ra3 ra4 ra5 wl_en {wordlines()} vdd 0 kr_row_decoder"]
-    lines += array_and_precharge() + mission_pins() + slices(with_mux=True)
-    lines += [f".ic {entry}" for entry in cell_levels()]
+    lines = read_path(environment, "Kilrow model: column read on transistors", with_mux=True)
     saved = ["v(clk)", "v(sae)", "v(wl15)", "v(pch_b)"]
     names = ["t_sae"]
     measures = [f"meas tran t_sae when v(sae)=half rise=1 td={CLOCK_RISE_S:.4g}"]
