@@ -329,8 +329,8 @@ def bisect_offsets(session, vdd, samples=SAMPLES, steps=SEARCH_STEPS, first_step
 
     The steps run in one transient. Each new level is set while SAE is low, 2.5 ns before the next
     SAE edge, which is a pulse source with its own breakpoints. The amplifier takes about 2 ns to
-    reset through its delayed SAE, so a shorter low phase carried one decision into the next. A new operating point at every step needed gmin stepping at
-    sf_cold, which one transient avoids.
+    reset through its delayed SAE, so a shorter low phase carried one decision into the next. A new
+    operating point at every step needed gmin stepping at sf_cold, which one transient avoids.
     """
     common = vdd - COMMON_MODE_DROP_V
     differential = [0.0] * samples
@@ -342,7 +342,7 @@ def bisect_offsets(session, vdd, samples=SAMPLES, steps=SEARCH_STEPS, first_step
         for k in range(samples):
             session.alter(f"vdl{k}", common + differential[k] / 2)
             session.alter(f"vdlb{k}", common - differential[k] / 2)
-        # DOUT is read 1.3 ns after SAE has fallen, held by its latch. A decision that is still
+        # DOUT is read 1.5 ns after SAE's high time ends, held by its latch. A decision that is still
         # metastable when SAE falls settles in the latch by then, within the step being taken.
         session.run_until(count * SEARCH_PERIOD_S + SEARCH_SAE_S + SEARCH_SAE_HIGH_S + 1.5e-9)
         levels = session.voltages([f"dout{k}" for k in range(samples)])
