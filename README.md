@@ -87,7 +87,7 @@ The model's stretch row is printed in log10 because every corner lies far below 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this machine. It judges the benches against the specification's rows in `signoff/kilrow.limits.toml` (kind models, the whole read path with the slice extracted) and in `signoff/kr_sense_slice.limits.toml` (kind analog, the drawn slice and quad with their DRC and LVS, and the offset of four extracted slices alone), and prints one verdict line for each. Only SIGNOFF PASS is signed off. The analog configuration ends SIGNOFF PASS. The read path ends SIGNOFF OPEN, because read_energy is missed, and `signoff/pending` lists it with its reason. The locked row carries no record of the three attempts, so `signoff run --release` cannot pass while it is missed.
+The project needs `signoff`, the sign-off command of this machine. It judges the benches against the specification's rows in `signoff/kilrow.limits.toml` (kind models, the whole read path with the slice extracted) and in `signoff/kr_sense_slice.limits.toml` (kind analog, the drawn slice and quad with their DRC and LVS, and the offset of four extracted slices alone), and prints one verdict line for each. Only SIGNOFF PASS is signed off. In `.ci/run` of 032b033 the read path ended `SIGNOFF OPEN kilrow (not signed off)`, because read_energy is missed and `signoff/pending` lists it with its reason, and the analog configuration ran last and ended `SIGNOFF PASS kr_sense_slice`, so that is the last signoff line of CI. The locked row carries no record of the three attempts, so `signoff run --release` cannot pass while it is missed.
 
 On a fresh machine with the kit under `$PDK_ROOT`, the main read bench runs at tt and prints its figures with
 
