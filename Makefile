@@ -80,7 +80,7 @@ check-generated:
 	$(PYTHON) tools/gen_timing.py build/generated/kr_timing.spice
 	for netlist in kr_array kr_array_full kr_timing; do cmp build/generated/$$netlist.spice spice/$$netlist.spice || exit 1; done
 	cd build/generated && mkdir -p bench && cp -r ../../tools . && $(PYTHON) tools/gen_macro_bench.py && $(PYTHON) tools/gen_procedure_bench.py
-	for deck in macro column standby decoder procedure; do cmp build/generated/bench/$$deck.sp bench/$$deck.sp || exit 1; done
+	for deck in macro column standby decoder procedure procedure_chain; do cmp build/generated/bench/$$deck.sp bench/$$deck.sp || exit 1; done
 
 # DESIGN TABLES AND LONG RUNS (not run in CI)
 tables:

@@ -329,6 +329,70 @@ run's ``run.sp`` of the offset bench.
   earlier drawing's, whose offset with no mismatch was -5.2 mV (notes on
   the dense slice below).
 
+The notes below are on the procedure's CPU time for CI on two cores, whose
+aim is 3 CPU minutes a sample (cpu_s of the bench). Scratch figures come from
+copies of the decks driven by ``kilrow.procedure`` with the header and cells
+of sample 1 of ``build/runs/proc_a``, on the eight-core machine with other
+runs beside them, so CPU figures compare only within one batch.
+
+- Before the changes, sample 1 of ``signoff sim signoff/kilrow.toml
+  procedure --corner tt --samples 2 -j 2`` took 920 s of CPU with err_mv
+  1.10 (sample 2 1.26). In 25 bitline reads the transient took 3,232 time
+  points and 18,391 Newton iterations (5.7 a point, with 21 % of the
+  points rejected), and matrix load was 70 % of the analysis time
+  (``rusage all``). A read costs about 130 points: 37 in the CLK low phase,
+  24 from CLK rising to the window and 47 in the reltol 1e-4 window.
+- Attempt 1, step control and stops. The window opens on its strobe
+  corner with no stop 1 ps ahead of it (two breakpoints 1 ps apart
+  restarted the step from 0.1 ps), it closes 3.5 ns after CLK rises in
+  place of 6.5 ns (SAE crosses half VDD at 1.98 ns and the latch splits by
+  3.0 ns at tt), DOUT is read at 9 ns under the loose tolerance, the
+  level and TSI edges share the breakpoints of the CLK fall, and both
+  tolerances carry abstol 1e-10 and device bypass. In scratch runs each
+  of these moved no bitline offset by more than 0.047 mV. Sample 1 then
+  took 489 s with err_mv 1.13 (``build/runs/proc_a``). Sample 2 failed: a
+  DOUT stop was lost and the next point fell exactly 1 ns later on the
+  CLK fall corner, which the rounding of the two times put just past the
+  1 ns allowed. Fix: the session compares landings to a femtosecond.
+- Tried and dropped in the same scratch runs: Gear integration (38 % more
+  points, and one decision changed), trtol 20 (offsets moved 0.11 mV
+  outside the window and 0.58 mV in it), reltol 2e-3 outside the window
+  (the window stop then landed 21.6 ps late), a window to 3.0 ns (3 %
+  fewer points, one offset moved 0.03 mV), 0.3 ns tester edges (no
+  gain), itl4 30 (no change), a 12 ns period with DOUT read 4.9 ns after
+  CLK rises (DOUT1 at 0.702 V in a read near its offset) and XSPICE
+  registers for the chain (one adc_bridge on a static node took the time
+  points of 60 ns from 336 to 819).
+- Where the rest went: the test chain. Its 886 devices add 4,623 of the
+  deck's 8,906 equations, because every kit FET carries the body
+  resistor network (rbodymod 1), and in four reads a copy with the chain
+  replaced by fixed sources took 13.2 s of CPU against 35.9 s. Device
+  bypass saved only about 25 % of the chain's load time, since the first
+  iteration of every time point is never bypassed.
+- Attempt 2, two decks. The chain deck holds the test chain on
+  transistors with its three tester pins, and runs the plan's TCLK, TSI
+  and TEST_EN. It checks TSO after every shift and every gate enable and
+  PARK at the first CLK rise of each run of reads against the read deck.
+  The read deck drives the enables and PARK from PWL sources that follow
+  the chain's logic (every gate shut while TCLK is high). To test the
+  split, a joined copy of the read deck took the chain back at its end,
+  so every other device drew the same mismatch. Over a whole sample the
+  joined copy and the split gave the same four bitline offsets and the
+  same TEST_IN offsets except one, 0.031 mV (one search step) apart, in
+  608 s against 294 s of CPU (scratch, side by side). The chain deck alone
+  took 29.6 s, and 23.6 s with bypass and abstol 1e-10. With reltol 1e-2
+  the chain deck failed its own check (CUT[2] and CUT[3] wrong at 980 ns),
+  so its tolerance stays at the default. ``signoff sim
+  signoff/kilrow.toml procedure --corner tt --samples 2 -j 2`` then gave
+  cpu_s 191.9 and 197.5 with err_mv 1.09 and 0.66 (``build/runs/proc_b``).
+- Attempt 3, the reference's own reads. The bitline bisection takes 11
+  halvings in place of 13, to a 0.0625 mV bracket, the search's own step.
+  The tester's sequence is unchanged. Four samples then gave err_mv 0.48
+  to 1.30 mV in 224 to 257 s of CPU (``--samples 4 -j 2``,
+  ``build/runs/proc_c``), with more runs beside them than in
+  ``build/runs/proc_b``. The same deck's CPU time moves by a quarter with
+  the load of this machine, so the aim is judged on the two-core CI run.
+
 Energy
 ------
 

@@ -154,7 +154,9 @@ class Session:
             self._fail(f"the transient ended before {stop_s:.6g} s; its stop time is too short")
         values = self.values([f"time{LAST}", "length(time)"])
         self.time, self.points = values[f"time{LAST}"], int(values["length(time)"])
-        if not -1e-6 * LANDING_S <= self.time - stop_s <= late_s:
+        # Times are compared to a femtosecond: a stop that lands on a corner exactly late_s after
+        # its time is in, although the difference of the two doubles may exceed late_s.
+        if not -1e-6 * LANDING_S <= self.time - stop_s <= late_s + 1e-15:
             self._fail(f"stopped at {self.time:.6g} s after {self.points} points, short of {stop_s:.6g} s "
                        f"(limit {self.point_limit} points a step)", StepLimitError)
 

@@ -4,12 +4,13 @@ from kilrow.search import (RANGE_MV, REPEAT_READS, RepeatabilityError, SearchErr
                            read_count, repeat_levels)
 
 CHAIN_BITS = 24
-BITLINE_HALVINGS = 13
+BITLINE_HALVINGS = 11
 CUT_FIRST = 16  # chain index of CUT[0]
 INJ_FIRST = 20  # chain index of INJ[0]
 AMPLIFIERS = 4
 WARM_UP_MV = 60.0
 EDGE_GAP_PS = 1000  # DOUT and TSO are read at least this long before the next edge, so a stop may land that late
+WINDOW_LATE_PS = 20  # the window opens at most this long after its strobe corner
 
 READ = "read"
 SHIFT = "shift"
@@ -32,6 +33,10 @@ class DeckNames:
 
     A bitline source pair sets one slice's bitline differential for the reference at the bitlines, with
     the same sign as TEST_IN: DOUT[k] is 1 when P less N exceeds the offset.
+
+    The sequence runs on two decks with one stimulus. The chain deck holds the test chain on
+    transistors and is checked at every shift. The read deck holds the read path and drives the
+    chain's gate enables and PARK from sources that follow the chain's logic.
     """
 
     clk: str = "vclk"
@@ -42,6 +47,8 @@ class DeckNames:
     test_in_n: str = "vtest_in_n"
     bitline_p: tuple = ("vbl0", "vbl1", "vbl2", "vbl3")
     bitline_n: tuple = ("vblb0", "vblb1", "vblb2", "vblb3")
+    enables: tuple = tuple(f"v{name}{k}" for name, count in (("obs", 16), ("cut", 4), ("inj", 4)) for k in range(count))
+    park: str = "vpark"
     strobe: str = "vstrobe"
     tso: str = "tso"
     sae: str = "sae"
@@ -49,20 +56,29 @@ class DeckNames:
     period_ns: float = 20.0  # CLK low, then high
     shift_period_ns: float = 10.0  # TCLK low, then high
     reset_ns: float = 20.0
-    sample_ns: float = 9.0  # DOUT read after CLK rising
     edge_ns: float = 0.1
-    level_delay_ns: float = 1.0  # level and TSI edges after the start of a cycle
-    window_ns: tuple = (1.5, 6.5)  # tight step control after CLK rising
+    level_delay_ns: float = 0.1  # level and TSI edges start as the edge that opens the slot ends
+    window_ns: tuple = (1.5, 3.5)  # tight tolerance after CLK rising, until the amplifiers have decided
+    sample_ns: float = 9.0  # DOUT read after CLK rising
     window_lead_ns: float = 0.3  # SAE crosses half VDD this much after the window opens, or later
-    window_lag_ns: float = 0.2  # the last DOUT edge of the warm-up comes this much before it closes, or sooner
-    window_options: str = "reltol=1e-4"
-    options: str = "reltol=1e-3"  # the deck's own, restored after each window
+    window_lag_ns: float = 0.2  # the last DOUT edge of the warm-up comes this much before DOUT is read, or sooner
+    window_options: str = "reltol=1e-4 abstol=1e-10 bypass=1"
+    options: str = "reltol=1e-3 abstol=1e-10 bypass=1"  # outside the window, where every node settles before it opens
     warm_up_reads: int = 2
     common_mode_below_vdd_mv: float = 50.0
 
     def sources(self):
-        return (self.clk, self.tclk, self.tsi, self.test_en, self.test_in_p, self.test_in_n,
-                *self.bitline_p, *self.bitline_n, self.strobe)
+        """PWL sources of the read deck."""
+        return (self.clk, self.test_en, self.test_in_p, self.test_in_n, *self.bitline_p, *self.bitline_n,
+                *self.enables, self.park, self.strobe)
+
+    def chain_sources(self):
+        """PWL sources of the chain deck."""
+        return (self.tclk, self.tsi, self.test_en)
+
+    def chain_outputs(self):
+        """Nodes of the chain deck that the read deck drives from its enable and PARK sources."""
+        return tuple(source[1:] for source in (*self.enables, self.park))
 
 
 @dataclass(frozen=True)
@@ -139,10 +155,15 @@ class Stimulus:
         self.names = names
         self.edge_ps = ps(names.edge_ns)
         levels = {BITLINE: (*names.bitline_p, *names.bitline_n), TEST_IN: (names.test_in_p, names.test_in_n)}
-        self.corners = {source: [[0, 0.0]] for source in names.sources()}
+        self.corners = {source: [[0, 0.0]] for source in (*names.sources(), *names.chain_sources())}
         for source in (*levels[BITLINE], *levels[TEST_IN]):
             self.corners[source] = [[0, common_mode]]
+        self.corners[names.park] = [[0, vdd]]
         self.level_edges = {}
+        self.vdd = vdd
+
+        # TEST_EN is low from the start, so the chain starts cleared
+        chain = [0] * CHAIN_BITS
 
         for index, slot in enumerate(slots):
             start = slot.start_ps
@@ -152,21 +173,39 @@ class Stimulus:
                     self.level_edges[source, index] = self.edge(source, start + ps(names.level_delay_ns),
                                                                 self.level(source), force=True)
                 self.edge(names.clk, rise, vdd)
-                for at in names.window_ns:
-                    self.corner(names.strobe, rise + ps(at), 0.0)
+                self.corner(names.strobe, rise + ps(names.window_ns[0]), 0.0)
                 self.edge(names.clk, start + ps(names.period_ns), 0.0)
             elif slot.kind == SHIFT:
                 self.edge(names.tsi, start + ps(names.level_delay_ns), slot.bit * vdd)
                 self.edge(names.tclk, start + ps(names.shift_period_ns / 2), vdd)
                 self.edge(names.tclk, start + ps(names.shift_period_ns), 0.0)
+                chain = [slot.bit] + chain[:-1]
+                self.gates(start + ps(names.shift_period_ns / 2 + names.level_delay_ns), [0] * CHAIN_BITS)
+                self.gates(start + ps(names.shift_period_ns + names.level_delay_ns), chain)
             elif slot.kind == RESET:
                 self.edge(names.test_en, start, 0.0)
                 self.edge(names.test_en, start + ps(names.reset_ns), vdd)
+                chain = [0] * CHAIN_BITS
+                self.gates(start + ps(names.level_delay_ns), chain)
             else:
                 raise ProcedureError(f"slot {index} is a {slot.kind!r}")
 
+    def gates(self, at_ps, enabled):
+        """Enables and PARK as the chain's gates give them: every gate shut while TCLK is high."""
+        for source, bit in zip(self.names.enables, enabled):
+            self.edge(source, at_ps, bit * self.vdd)
+        self.edge(self.names.park, at_ps, 0.0 if any(enabled[:16]) else self.vdd)
+
     def level(self, source):
         return self.corners[source][-1][1]
+
+    def level_at(self, source, at_ps):
+        """Level held at at_ps, which must not fall on an edge."""
+        corners = self.corners[source]
+        index = max(i for i, (time, _) in enumerate(corners) if time <= at_ps)
+        if index + 1 < len(corners) and corners[index + 1][1] != corners[index][1]:
+            raise ProcedureError(f"{source} is on an edge at {at_ps} ps")
+        return corners[index][1]
 
     def corner(self, source, at_ps, volts):
         corners = self.corners[source]
@@ -204,29 +243,18 @@ class Stimulus:
         return "\n+ ".join(" ".join(pairs[i:i + per_line]) for i in range(0, len(pairs), per_line))
 
 
-class Procedure:
-    """The tester's sequence on a loaded deck, through a session (alter_vector, run_until, voltages)."""
+class Sequencer:
+    """Walks the plan's slots on one loaded deck, through a session (run_until, voltages)."""
 
-    def __init__(self, session, names, vdd, amplifiers=range(AMPLIFIERS), bitline_reference=True):
-        if not 0 < names.sample_ns < names.period_ns / 2:
-            raise ProcedureError(f"DOUT sample at {names.sample_ns} ns must fall inside the CLK high phase")
-        if names.warm_up_reads < 2:
-            raise ProcedureError("the step window is checked on the second warm-up read")
-        if not names.edge_ns < names.window_ns[0] < names.window_ns[1] < names.sample_ns:
-            raise ProcedureError(f"step window {names.window_ns} ns must close before the DOUT sample")
+    def __init__(self, session, names, vdd, slots):
         self.session = session
         self.names = names
         self.vdd = vdd
-        self.common_mode = vdd - names.common_mode_below_vdd_mv / 1000
-        self.amplifiers = tuple(amplifiers)
-        self.bitline_reference = bitline_reference
-        self.slots = plan(names, self.amplifiers, bitline_reference)
-        self.stimulus = Stimulus(names, vdd, self.common_mode, self.slots)
+        self.slots = slots
         self.position = 0
         self.now_ps = 0
         self.chain = None  # unknown until cleared
 
-    # PINS
     def next_slot(self, kind, path=""):
         if self.position >= len(self.slots):
             raise ProcedureError(f"the plan has no slot left for a {kind}")
@@ -253,9 +281,33 @@ class Procedure:
                 raise ProcedureError(f"{node} is at {volts:.3f} V at {self.now_ps / 1000:.1f} ns, neither 0 nor 1")
         return found
 
-    # TEST CHAIN
+
+class ChainCheck(Sequencer):
+    """The plan on the chain deck: TSO at every shift, and every gate enable and PARK where each run of reads starts.
+
+    The read deck drives the enables and PARK from the stimulus, so this check is what ties its
+    reads to the chain on transistors.
+    """
+
+    def __init__(self, session, names, vdd, slots, stimulus):
+        super().__init__(session, names, vdd, slots)
+        self.stimulus = stimulus
+
+    def run(self):
+        while self.position < len(self.slots):
+            slot = self.slots[self.position]
+            if slot.kind == READ:
+                self.reads()
+            elif slot.kind == RESET:
+                self.next_slot(RESET)
+                self.chain = [0] * CHAIN_BITS
+            else:
+                self.shift(slot.bit)
+
     def shift(self, bit):
         """One TCLK pulse that shifts bit in, then TSO against the chain model."""
+        if self.chain is None:
+            raise ProcedureError("the chain must be cleared before a bit is shifted in")
         slot = self.next_slot(SHIFT)
         if slot.bit != bit:
             raise ProcedureError(f"slot {self.position - 1} shifts in {slot.bit}, not {bit}")
@@ -265,40 +317,88 @@ class Procedure:
         if tso != self.chain[-1]:
             raise ChainError(f"TSO is {tso} at {self.now_ps / 1000:.1f} ns where the chain model gives {self.chain[-1]}")
 
-    def clear_chain(self):
-        """TEST_EN low for the reset width, then raised, then a shift of zeros through the whole chain."""
-        self.next_slot(RESET)
-        self.chain = [0] * CHAIN_BITS
-        for _ in range(CHAIN_BITS):
-            self.shift(0)
+    def reads(self):
+        """Enables and PARK at the first CLK rise of a run of reads against the read deck's sources."""
+        names = self.names
+        slot = self.slots[self.position]
+        rise = slot.start_ps + ps(names.period_ns / 2)
+        self.wait_until(rise, late_ps=EDGE_GAP_PS)
+        sources = (*names.enables, names.park)
+        expected = [int(self.stimulus.level_at(source, rise) > self.vdd / 2) for source in sources]
+        found = self.bits(names.chain_outputs())
+        wrong = [node for node, bit, want in zip(names.chain_outputs(), found, expected) if bit != want]
+        if wrong:
+            raise ChainError(f"{', '.join(wrong)} of the chain differ from the read deck's enables at {self.now_ps / 1000:.1f} ns")
+        while self.position < len(self.slots) and self.slots[self.position].kind == READ:
+            self.position += 1
 
-    def load_chain(self, target):
-        if self.chain is None:
-            raise ProcedureError("the chain must be cleared before a pattern is shifted in")
-        for bit in shifts_to(self.chain, target):
-            self.shift(bit)
+
+class Procedure(Sequencer):
+    """The tester's sequence on the read deck, through a session (alter_vector, run_until, voltages)."""
+
+    def __init__(self, session, names, vdd, amplifiers=range(AMPLIFIERS), bitline_reference=True):
+        if names.warm_up_reads < 2:
+            raise ProcedureError("the step window is checked on the second warm-up read")
+        opens, closes = names.window_ns
+        if not names.edge_ns < opens < closes <= names.sample_ns <= names.period_ns / 2 - EDGE_GAP_PS / 1000:
+            raise ProcedureError(f"step window {names.window_ns} ns must close before DOUT is read at {names.sample_ns} ns, "
+                                 f"inside the CLK high phase")
+        if not names.edge_ns <= names.level_delay_ns < names.period_ns / 2 - names.edge_ns:
+            raise ProcedureError(f"level edges at {names.level_delay_ns} ns must fall inside the CLK low phase")
+        self.amplifiers = tuple(amplifiers)
+        self.bitline_reference = bitline_reference
+        slots = plan(names, self.amplifiers, bitline_reference)
+        super().__init__(session, names, vdd, slots)
+        self.common_mode = vdd - names.common_mode_below_vdd_mv / 1000
+        self.stimulus = Stimulus(names, vdd, self.common_mode, slots)
+
+    def check_chain(self, session):
+        """The same plan on the chain deck, loaded in session."""
+        ChainCheck(session, self.names, self.vdd, self.slots, self.stimulus).run()
+
+    # TEST CHAIN
+    def pass_chain(self, target):
+        """Over the reset and shifts up to the next read; the read deck runs through them without a stop."""
+        while self.position < len(self.slots) and self.slots[self.position].kind != READ:
+            slot = self.slots[self.position]
+            if slot.kind == RESET:
+                self.chain = [0] * CHAIN_BITS
+            elif self.chain is None:
+                raise ProcedureError("the chain must be cleared before a bit is shifted in")
+            else:
+                self.chain = [slot.bit] + self.chain[:-1]
+            self.position += 1
+        if self.chain != target:
+            raise ProcedureError(f"the plan leaves the chain at {self.chain}, not {target}")
 
     # READS
     def read(self, path, levels, nodes):
-        """One CLK cycle with levels set in its low phase; the bits of nodes in its high phase.
+        """One CLK cycle with levels set in its low phase; the bits of nodes late in its high phase.
 
-        The simulator's tolerances are tightened from just before SAE until the decision is latched.
+        The simulator's tolerances are tightened from just before SAE until the amplifier has
+        decided. The transient stops where the window opens, where it closes and where DOUT is read.
         """
         index = self.position
         slot = self.next_slot(READ, path)
         for source, volts in levels.items():
             if self.stimulus.set_level(source, index, volts):
                 self.session.alter_vector(source, "pwl", self.stimulus.vector(source))
-        # Each window edge is a corner of the strobe source, so a stop 1 ps ahead of it lands
-        # within 2 ps whether or not ngspice keeps the stop's own breakpoint.
+        # The window opens on a strobe corner, so its stop lands there or on the short step after
+        # it even where ngspice loses the stop's own breakpoint. A stop just ahead of the corner
+        # would leave two breakpoints 1 ps apart, and the step control would restart from 0.1 ps.
+        # The later stops have no corner and land on the first time point after their time.
         names = self.names
         rise = slot.start_ps + ps(names.period_ns / 2)
-        self.wait_until(rise + ps(names.window_ns[0]) - 1, late_ps=2)
+        self.wait_until(rise + ps(names.window_ns[0]), late_ps=WINDOW_LATE_PS)
         self.session.option(names.window_options)
-        self.wait_until(rise + ps(names.window_ns[1]) - 1, late_ps=2)
-        self.session.option(names.options)
+        if names.window_ns[1] < names.sample_ns:
+            self.wait_until(rise + ps(names.window_ns[1]), late_ps=EDGE_GAP_PS)
+            self.session.option(names.options)
         self.wait_until(slot.stop_ps, late_ps=EDGE_GAP_PS)
-        return self.bits(nodes)
+        found = self.bits(nodes)
+        if names.window_ns[1] == names.sample_ns:
+            self.session.option(names.options)
+        return found
 
     def differential(self, source_p, source_n, dv_mv):
         return {source_p: self.common_mode + dv_mv / 2000, source_n: self.common_mode - dv_mv / 2000}
@@ -321,9 +421,10 @@ class Procedure:
 
         The first read after the operating point decides differently from later ones, so it is
         never part of a search. On the second read SAE must cross half VDD at least window_lead_ns
-        after the window opens, and every DOUT must fall at least window_lag_ns before it closes.
+        after the window opens, and every DOUT must fall at least window_lag_ns before it is read.
         """
         names = self.names
+        self.session.option(names.options)
         for index in range(names.warm_up_reads):
             dv_mv = WARM_UP_MV if index % 2 == 0 else -WARM_UP_MV
             start = self.slots[self.position].start_ps
@@ -340,18 +441,17 @@ class Procedure:
         span = (rise_s, self.now_ps * 1e-12)
         sae_ns = (self.session.crossing(names.sae, self.vdd / 2, "rise", *span) - rise_s) * 1e9
         dout_ns = (max(self.session.crossing(node, self.vdd / 2, "fall", *span) for node in names.dout) - rise_s) * 1e9
-        opens, closes = names.window_ns
-        if sae_ns - names.window_lead_ns < opens or dout_ns + names.window_lag_ns > closes:
+        opens = names.window_ns[0]
+        if sae_ns - names.window_lead_ns < opens or dout_ns + names.window_lag_ns > names.sample_ns:
             raise ProcedureError(f"SAE at {sae_ns:.2f} ns and the last DOUT edge at {dout_ns:.2f} ns after CLK rises "
-                                 f"do not fit the step window from {opens} to {closes} ns")
+                                 f"do not fit the step window opening at {opens} ns and the DOUT read at {names.sample_ns} ns")
 
     # OFFSETS
     def search_offsets(self):
         """Offset of each amplifier from the search on TEST_IN, with the amplifier cut from its bitlines."""
-        self.clear_chain()
         offsets = []
         for amplifier in self.amplifiers:
-            self.load_chain(pattern(amplifier))
+            self.pass_chain(pattern(amplifier))
             try:
                 offsets.append(find_offset(lambda dv_mv: self.read_test_in(amplifier, dv_mv)))
             except SearchError as error:
@@ -361,8 +461,9 @@ class Procedure:
     def bitline_offsets(self):
         """Offset of each amplifier at its bitlines, chain cleared: four bisections in parallel.
 
-        Each slice has its own bitline sources, so one read halves all four brackets. Thirteen
-        halvings of 128 mV leave 0.016 mV, well under the 3 mV that the comparison allows.
+        Each slice has its own bitline sources, so one read halves all four brackets. Eleven
+        halvings of 128 mV leave a 0.0625 mV bracket, the search's own step, well under the 3 mV
+        that the comparison allows.
         """
         if not self.bitline_reference:
             raise ProcedureError("the plan has no reference at the bitlines")

@@ -11,6 +11,7 @@ from kilrow.procedure import AMPLIFIERS, DeckNames, Procedure, ProcedureError
 from kilrow.search import SearchError
 
 TEMPLATE = Path("bench/procedure.sp")
+CHAIN_TEMPLATE = Path("bench/procedure_chain.sp")
 REQUIRED = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
 TOKEN = "$STIMULUS"
 
@@ -19,8 +20,8 @@ class BenchError(Exception):
     pass
 
 
-def build_deck(template_text, header, netlist, root, stimulus, where, open_pin=None):
-    """The procedure deck: the template with the run's header, netlist, root and stimulus filled in.
+def build_deck(template_text, header, netlist, root, stimulus, where, sources, open_pin=None):
+    """A procedure deck: the template with the run's header, netlist, root and the stimulus of sources filled in.
 
     open_pin names a tester pin whose series resistor and capacitor are left out, so the pin floats.
     """
@@ -35,7 +36,7 @@ def build_deck(template_text, header, netlist, root, stimulus, where, open_pin=N
         words = line.split()
         name = words[0].lower() if words else ""
         if TOKEN in line:
-            if name not in stimulus.corners:
+            if name not in sources:
                 raise BenchError(f"the template has a stimulus on {name or 'a blank line'}, which the procedure never drives")
             line = line.replace(TOKEN, stimulus.pwl(name))
             filled.add(name)
@@ -43,7 +44,7 @@ def build_deck(template_text, header, netlist, root, stimulus, where, open_pin=N
             line = f"* {open_pin} left open: {line}"
             opened.add(name)
         lines.append(line)
-    missing = sorted(set(stimulus.corners) - filled)
+    missing = sorted(set(sources) - filled)
     if missing:
         raise BenchError(f"the template has no stimulus for {', '.join(missing)}")
     if open_pin and f"r{open_pin}" not in opened:
@@ -67,6 +68,7 @@ def cpu_seconds():
 def main(argv=None, environment=None, open_session=None):
     parser = argparse.ArgumentParser(description="Offset procedure bench: offsets at the bitlines against the tester's search.")
     parser.add_argument("--template", type=Path, default=TEMPLATE)
+    parser.add_argument("--chain-template", type=Path, default=CHAIN_TEMPLATE)
     parser.add_argument("--amplifiers", type=int, nargs="+", default=list(range(AMPLIFIERS)))
     parser.add_argument("--no-reference", action="store_true", help="search on TEST_IN only")
     parser.add_argument("--open-pin", choices=("test_in_p", "test_in_n"), help="leave a TEST_IN pin floating")
@@ -83,16 +85,30 @@ def main(argv=None, environment=None, open_session=None):
         names = DeckNames()
         where = f"corner {environment.get('SIGNOFF_CORNER', 'unnamed')}, seed {environment.get('SIGNOFF_SEED') or 'none'}"
 
+        procedure = Procedure(None, names, vdd, arguments.amplifiers, not arguments.no_reference)
+        decks = {}
+        for name, template, sources, open_pin in (("procedure_chain", arguments.chain_template, names.chain_sources(), None),
+                                                  ("procedure", arguments.template, names.sources(), arguments.open_pin)):
+            decks[name] = folder / f"{name}.sp"
+            decks[name].write_text(build_deck(template.read_text(), environment["SIGNOFF_HEADER"],
+                                              environment["SIGNOFF_NETLIST"], Path.cwd(), procedure.stimulus, where,
+                                              sources, open_pin))
+
+        # CHAIN
+        with open(folder / "procedure_chain_session.log", "w") as log:
+            session = (open_session or Session)(log=log, cwd=folder)
+            try:
+                session.load(decks["procedure_chain"])
+                procedure.check_chain(session)
+            finally:
+                session.close()
+
+        # READS
         with open(folder / "procedure_session.log", "w") as log:
             session = (open_session or Session)(log=log, cwd=folder)
             try:
-                procedure = Procedure(session, names, vdd, arguments.amplifiers, not arguments.no_reference)
-                deck = build_deck(arguments.template.read_text(), environment["SIGNOFF_HEADER"],
-                                  environment["SIGNOFF_NETLIST"], Path.cwd(), procedure.stimulus, where,
-                                  arguments.open_pin)
-                deck_path = folder / "procedure.sp"
-                deck_path.write_text(deck)
-                session.load(deck_path)
+                procedure.session = session
+                session.load(decks["procedure"])
                 procedure.warm_up()
                 swept = procedure.bitline_offsets() if procedure.bitline_reference else []
                 searched = procedure.search_offsets()

@@ -23,6 +23,13 @@ def started(chip, **options):
     return procedure
 
 
+def chain_run(chip, **options):
+    """A procedure whose chain deck is chip."""
+    procedure = Procedure(None, NAMES, VDD, **options)
+    chip.use(procedure.stimulus, NAMES.chain_sources())
+    return procedure
+
+
 def corner_times(procedure, source):
     return [at for at, _ in procedure.stimulus.corners[source]]
 
@@ -51,7 +58,7 @@ def test_plan_order_and_counts():
 
 def test_every_edge_is_a_corner_in_time_order():
     procedure = Procedure(FakeChip(NAMES, VDD, OFFSETS), NAMES, VDD)
-    for source in NAMES.sources():
+    for source in (*NAMES.sources(), *NAMES.chain_sources()):
         times = corner_times(procedure, source)
         assert times == sorted(times) and len(set(times)) == len(times), source
     clk = procedure.stimulus.corners[NAMES.clk]
@@ -92,13 +99,39 @@ def test_clear_step_runs_before_the_token():
     assert all(at > raised for at in pulses)
 
 
-def test_tso_is_checked_after_every_clear_pulse():
+def test_tso_is_checked_after_every_shift():
     chip = FakeChip(NAMES, VDD, OFFSETS)
-    procedure = started(chip)
-    procedure.bitline_offsets()
-    procedure.search_offsets()
+    procedure = chain_run(chip)
+    procedure.check_chain(chip)
     reads = [call for call in chip.calls if call == ("voltages", (NAMES.tso,))]
     assert len(reads) == len([slot for slot in procedure.slots if slot.kind == SHIFT])
+    checks = [call for call in chip.calls if call == ("voltages", NAMES.chain_outputs())]
+    runs = [index for index, slot in enumerate(procedure.slots)
+            if slot.kind == READ and (index == 0 or procedure.slots[index - 1].kind != READ)]
+    assert len(checks) == len(runs) == 5
+
+
+def test_enables_follow_the_chain_behind_its_gates():
+    procedure = Procedure(None, NAMES, VDD)
+    stimulus = procedure.stimulus
+    tclk = stimulus.corners[NAMES.tclk]
+    reads = {}
+    for slot in procedure.slots:
+        if slot.kind == READ:
+            levels = tuple(int(stimulus.level_at(source, slot.start_ps + ps(NAMES.period_ns / 2)) > 1)
+                           for source in (*NAMES.enables, NAMES.park))
+            reads.setdefault(slot.path, set()).add(levels)
+    assert reads[BITLINE] == {tuple([0] * CHAIN_BITS + [1])}
+    assert reads[TEST_IN] == {tuple(pattern(k) + [1]) for k in range(4)}
+    highs = [at for (at, volts), (_, before) in zip(tclk[1:], tclk) if volts == VDD and before == 0.0]
+    for at in highs:
+        assert all(stimulus.level_at(source, at + ps(1.0)) == 0.0 for source in NAMES.enables)
+
+
+def test_enable_stuck_in_the_chain_fails_the_chain_check():
+    chip = FakeChip(NAMES, VDD, OFFSETS, enable_stuck=(22, 0))
+    with pytest.raises(ChainError, match="inj2"):
+        chain_run(chip).check_chain(chip)
 
 
 def test_fake_chip_offsets_are_recovered_both_ways():
@@ -106,7 +139,7 @@ def test_fake_chip_offsets_are_recovered_both_ways():
     procedure = started(chip)
     swept = procedure.bitline_offsets()
     searched = procedure.search_offsets()
-    assert swept == pytest.approx(OFFSETS, abs=0.02)
+    assert swept == pytest.approx(OFFSETS, abs=0.04)
     assert searched == pytest.approx(OFFSETS, abs=0.04)
     assert procedure.position == len(procedure.slots)
     assert chip.time == pytest.approx(procedure.now_ps * 1e-12)
@@ -115,8 +148,7 @@ def test_fake_chip_offsets_are_recovered_both_ways():
 def test_levels_are_altered_before_their_edge_and_sign_is_kept():
     chip = FakeChip(NAMES, VDD, OFFSETS)
     procedure = started(chip, bitline_reference=False)
-    procedure.clear_chain()
-    procedure.load_chain(pattern(0))
+    procedure.pass_chain(pattern(0))
     index = procedure.position
     procedure.read_test_in(0, 10.0)
     first = procedure.stimulus.level_edges[NAMES.test_in_p, index]
@@ -125,22 +157,41 @@ def test_levels_are_altered_before_their_edge_and_sign_is_kept():
     assert chip.dout[0] == 1
 
 
-def test_window_tightens_tolerance_from_just_before_its_strobe_corners():
+def test_window_tightens_tolerance_from_just_before_its_strobe_corner_to_the_dout_read():
     chip = FakeChip(NAMES, VDD, OFFSETS, sae_delay=2.5e-9, decision_delay=3.5e-9)
     procedure = started(chip)
     procedure.bitline_offsets()
     reads = [slot for slot in procedure.slots[:procedure.position] if slot.kind == READ]
-    assert chip.options == [NAMES.window_options, NAMES.options] * len(reads)
+    assert chip.options == [NAMES.options] + [NAMES.window_options, NAMES.options] * len(reads)
+    assert chip.calls[0] == ("option", NAMES.options, 0.0)
     tight = [call[2] for call in chip.calls if call[0] == "option" and call[1] == NAMES.window_options]
-    loose = [call[2] for call in chip.calls if call[0] == "option" and call[1] == NAMES.options]
+    loose = [call[2] for call in chip.calls[1:] if call[0] == "option" and call[1] == NAMES.options]
     rises = [slot.start_ps + ps(NAMES.period_ns / 2) for slot in reads]
-    assert [round(at * 1e12) for at in tight] == [rise + ps(NAMES.window_ns[0]) - 1 for rise in rises]
-    assert [round(at * 1e12) for at in loose] == [rise + ps(NAMES.window_ns[1]) - 1 for rise in rises]
+    assert [round(at * 1e12) for at in tight] == [rise + ps(NAMES.window_ns[0]) for rise in rises]
+    assert [round(at * 1e12) for at in loose] == [rise + ps(NAMES.window_ns[1]) for rise in rises]
+    assert [slot.stop_ps for slot in reads] == [rise + ps(NAMES.sample_ns) for rise in rises]
     strobe = [at for at, _ in procedure.stimulus.corners[NAMES.strobe][1:]]
-    assert strobe[:2 * len(rises)] == [rise + ps(at) for rise in rises for at in NAMES.window_ns]
+    assert strobe[:len(rises)] == [rise + ps(NAMES.window_ns[0]) for rise in rises]
+    stops = [call for call in chip.calls if call[0] == "run_until"]
+    assert len(stops) == 3 * len(reads)
 
 
-@pytest.mark.parametrize("sae_delay, decision_delay", [(1.6e-9, 3.0e-9), (2.5e-9, 6.4e-9)])
+def test_level_edges_share_the_breakpoints_of_the_clock_fall():
+    procedure = Procedure(FakeChip(NAMES, VDD, OFFSETS), NAMES, VDD)
+    clk = procedure.stimulus.corners[NAMES.clk]
+    falls = {at for (at, volts), (_, before) in zip(clk[1:], clk) if volts == 0.0 and before == VDD}
+    slots = procedure.slots
+    checked = 0
+    for index, (before, slot) in enumerate(zip(slots, slots[1:]), start=1):
+        if slot.kind == READ and before.kind == READ:
+            source = NAMES.bitline_p[0] if slot.path == BITLINE else NAMES.test_in_p
+            first = procedure.stimulus.level_edges[source, index]
+            assert procedure.stimulus.corners[source][first - 1][0] in falls
+            checked += 1
+    assert checked > 100
+
+
+@pytest.mark.parametrize("sae_delay, decision_delay", [(1.6e-9, 3.0e-9), (2.5e-9, 8.9e-9)])
 def test_decision_outside_the_window_fails_the_warm_up(sae_delay, decision_delay):
     chip = FakeChip(NAMES, VDD, OFFSETS, sae_delay=sae_delay, decision_delay=decision_delay)
     procedure = Procedure(chip, NAMES, VDD)
@@ -150,13 +201,15 @@ def test_decision_outside_the_window_fails_the_warm_up(sae_delay, decision_delay
 
 
 def test_tso_stuck_high_fails_the_clear_step():
-    with pytest.raises(ChainError):
-        started(FakeChip(NAMES, VDD, OFFSETS, tso_stuck=1), bitline_reference=False).search_offsets()
+    chip = FakeChip(NAMES, VDD, OFFSETS, tso_stuck=1)
+    with pytest.raises(ChainError, match="TSO"):
+        chain_run(chip, bitline_reference=False).check_chain(chip)
 
 
 def test_chain_that_does_not_clear_fails_the_clear_step():
+    chip = FakeChip(NAMES, VDD, OFFSETS, seed=3, clears=False)
     with pytest.raises(ChainError):
-        started(FakeChip(NAMES, VDD, OFFSETS, seed=3, clears=False), bitline_reference=False).search_offsets()
+        chain_run(chip, bitline_reference=False).check_chain(chip)
 
 
 @pytest.mark.parametrize("stuck", [0, 1])
@@ -199,14 +252,16 @@ def test_undecided_level_fails():
 
 def test_slot_of_the_wrong_kind_is_refused():
     procedure = started(FakeChip(NAMES, VDD, OFFSETS))
-    with pytest.raises(ProcedureError, match="not a shift"):
-        procedure.shift(0)
+    with pytest.raises(ProcedureError, match="not a read test_in"):
+        procedure.read_test_in(0, 1.0)
 
 
 def test_sample_outside_the_high_phase_is_refused():
     with pytest.raises(ProcedureError):
-        Procedure(FakeChip(NAMES, VDD, OFFSETS), DeckNames(sample_ns=12.0), VDD)
+        Procedure(FakeChip(NAMES, VDD, OFFSETS), DeckNames(level_delay_ns=12.0), VDD)
     with pytest.raises(ProcedureError):
         Procedure(FakeChip(NAMES, VDD, OFFSETS), DeckNames(warm_up_reads=1), VDD)
     with pytest.raises(ProcedureError):
         Procedure(FakeChip(NAMES, VDD, OFFSETS), DeckNames(window_ns=(1.5, 9.5)), VDD)
+    with pytest.raises(ProcedureError):
+        Procedure(FakeChip(NAMES, VDD, OFFSETS), DeckNames(window_ns=(0.05, 6.5)), VDD)

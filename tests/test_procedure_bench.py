@@ -14,6 +14,8 @@ from kilrow.procedure_bench import BenchError, build_deck, main, worst_differenc
 
 CASES = Path(__file__).parent / "cases"
 TEMPLATE = CASES / "procedure_template.sp"
+CHAIN_TEMPLATE = CASES / "procedure_chain_template.sp"
+NAMES = DeckNames()
 OFFSETS = [7.3, -11.9, 30.05, -0.42]
 
 
@@ -41,9 +43,10 @@ def run(tmp_path, capsys, arguments=(), **chip_options):
 
     def open_session(log, cwd):
         chips.append(LoadedChip(DeckNames(), 1.8, OFFSETS, **chip_options))
-        return chips[0]
+        return chips[-1]
 
-    code = main(["--template", str(TEMPLATE), *arguments], environment(tmp_path), open_session)
+    code = main(["--template", str(TEMPLATE), "--chain-template", str(CHAIN_TEMPLATE), *arguments],
+                environment(tmp_path), open_session)
     output = capsys.readouterr()
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", output.out)}
     return code, figures, output, chips
@@ -57,30 +60,41 @@ def test_bench_prints_offsets_and_worst_error(tmp_path, capsys):
     code, figures, _, chips = run(tmp_path, capsys)
     assert code == 0
     for k, offset in enumerate(OFFSETS):
-        assert figures[f"vos_bitline_{k}_mv"] == pytest.approx(offset, abs=0.02)
+        assert figures[f"vos_bitline_{k}_mv"] == pytest.approx(offset, abs=0.04)
         assert figures[f"vos_search_{k}_mv"] == pytest.approx(offset, abs=0.04)
     assert 0 <= figures["err_mv"] < 0.05
     assert figures["cpu_s"] >= 0
     expected = {"err_mv", "cpu_s"} | {f"vos_{kind}_{k}_mv" for kind in ("bitline", "search") for k in range(4)}
     assert set(figures) == expected
-    deck = chips[0].deck
+    chain, reads = chips
+    assert chain.deck.startswith("Procedure chain template for the command bench tests (corner tt, seed 7)\n")
+    deck = reads.deck
     assert deck.startswith("Procedure bench template for the command bench tests (corner tt, seed 7)\n")
     assert ".include /run/header.spice" in deck and ".include /run/cells.spice" in deck
     assert f".include {Path.cwd()}/spice/kr_macro.spice" in deck
-    assert "$STIMULUS" not in deck and chips[0].closed
+    assert "$STIMULUS" not in deck and "$STIMULUS" not in chain.deck and chain.closed and reads.closed
+    assert ("voltages", (NAMES.tso,)) in chain.calls and ("voltages", (NAMES.tso,)) not in reads.calls
 
 
-def test_deck_carries_the_planned_corners():
+def test_decks_carry_the_planned_corners():
     planned = stimulus()
-    deck = build_deck(TEMPLATE.read_text(), "h", "n", "/root", planned, "tt")
-    vectors = deck_vectors(deck)
+    vectors = deck_vectors(build_deck(TEMPLATE.read_text(), "h", "n", "/root", planned, "tt", NAMES.sources()))
+    vectors.update(deck_vectors(build_deck(CHAIN_TEMPLATE.read_text(), "h", "n", "/root", planned, "tt",
+                                           NAMES.chain_sources())))
+    assert set(vectors) == set(planned.corners)
     for source, corners in planned.corners.items():
         assert [at * 1e-12 for at, _ in corners] == pytest.approx([at for at, _ in vectors[source]], rel=1e-12)
         assert [volts for _, volts in corners] == [volts for _, volts in vectors[source]]
 
 
+def test_chain_fault_stops_the_bench_before_the_reads(tmp_path, capsys):
+    code, figures, output, chips = run(tmp_path, capsys, tso_stuck=1)
+    assert code != 0 and not figures.keys() - {"cpu_s"}
+    assert "ChainError" in output.err and len(chips) == 1 and chips[0].closed
+
+
 def test_open_pin_drops_its_resistor_and_capacitor():
-    deck = build_deck(TEMPLATE.read_text(), "h", "n", "/root", stimulus(), "tt", open_pin="test_in_p")
+    deck = build_deck(TEMPLATE.read_text(), "h", "n", "/root", stimulus(), "tt", NAMES.sources(), open_pin="test_in_p")
     assert not re.search(r"(?m)^[rc]test_in_p ", deck)
     assert re.search(r"(?m)^rtest_in_n ", deck) and re.search(r"(?m)^vtest_in_p ", deck)
 
@@ -95,7 +109,7 @@ def test_search_only_prints_no_error_figure(tmp_path, capsys):
 def test_failed_read_exits_non_zero_without_figures(tmp_path, capsys):
     code, figures, output, chips = run(tmp_path, capsys, dout_stuck=1)
     assert code != 0 and "err_mv" not in figures
-    assert "failed" in output.err and chips[0].closed
+    assert "failed" in output.err and all(chip.closed for chip in chips)
 
 
 def test_missing_environment_exits_non_zero(tmp_path, capsys):
@@ -112,13 +126,16 @@ def test_template_without_a_stimulus_or_include_is_refused():
     text = TEMPLATE.read_text()
     with pytest.raises(BenchError, match="vtest_in_n"):
         build_deck(text.replace("vtest_in_n test_in_n_source 0 pwl($STIMULUS)", "vtest_in_n test_in_n_source 0 0"),
-                   "h", "n", "/root", stimulus(), "tt")
+                   "h", "n", "/root", stimulus(), "tt", NAMES.sources())
     with pytest.raises(BenchError, match="vother"):
-        build_deck(text + "vother x 0 pwl($STIMULUS)\n", "h", "n", "/root", stimulus(), "tt")
+        build_deck(text + "vother x 0 pwl($STIMULUS)\n", "h", "n", "/root", stimulus(), "tt", NAMES.sources())
+    with pytest.raises(BenchError, match="vtclk"):
+        build_deck(text + "vtclk x 0 pwl($STIMULUS)\n", "h", "n", "/root", stimulus(), "tt", NAMES.sources())
     with pytest.raises(BenchError, match="SIGNOFF_NETLIST"):
-        build_deck(text.replace("$SIGNOFF_NETLIST", "cells.spice"), "h", "n", "/root", stimulus(), "tt")
+        build_deck(text.replace("$SIGNOFF_NETLIST", "cells.spice"), "h", "n", "/root", stimulus(), "tt", NAMES.sources())
     with pytest.raises(BenchError, match="rtest_in_p"):
-        build_deck(text.replace("rtest_in_p ", "rother "), "h", "n", "/root", stimulus(), "tt", open_pin="test_in_p")
+        build_deck(text.replace("rtest_in_p ", "rother "), "h", "n", "/root", stimulus(), "tt", NAMES.sources(),
+                   open_pin="test_in_p")
 
 
 def test_worst_difference_in_both_orders():
@@ -131,8 +148,8 @@ def test_worst_difference_in_both_orders():
 
 
 # OPEN TEST_IN_P ON TRANSISTORS
-# This case runs a real session of about two minutes of CPU: load, warm-up,
-# the chain clear and one search on TEST_IN.
+# This case runs real sessions: the chain deck, then the warm-up and one search
+# on TEST_IN in the read deck.
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A"
 SCHEMATICS = ["kr_precharge", "kr_colmux", "kr_write_driver", "kr_timing", "kr_sense_amp", "kr_obs_gate",
               "kr_sense_slice", "kr_test_bus", "kr_test_buffer"]
@@ -151,8 +168,8 @@ def test_open_test_in_p_reports_an_error_not_an_offset(tmp_path, capsys, monkeyp
                      + f".include {KIT}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n")
     settings = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells),
                 "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"}
-    code = main(["--template", str(root / "bench/procedure.sp"), "--no-reference", "--amplifiers", "0",
-                 "--open-pin", "test_in_p"], settings)
+    code = main(["--template", str(root / "bench/procedure.sp"), "--chain-template", str(root / "bench/procedure_chain.sp"),
+                 "--no-reference", "--amplifiers", "0", "--open-pin", "test_in_p"], settings)
     output = capsys.readouterr()
     assert code != 0 and "vos_search_0_mv" not in output.out
     assert re.search(r"procedure bench failed: (EndOfRange|Confirmation|Repeatability)Error: amplifier 0 on TEST_IN",

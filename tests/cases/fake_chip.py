@@ -28,11 +28,12 @@ class FakeChip:
 
     The chain powers up in a random state with TEST_EN high and clears while TEST_EN is low.
     Amplifier k decides DECISION_DELAY after CLK rises: on its bitline sources while CUT[k]
-    and INJ[k] are both clear, on TEST_IN while both are set, and at random otherwise.
+    and INJ[k] are both clear, on TEST_IN while both are set, and at random otherwise. CUT[k]
+    and INJ[k] are the read deck's enable sources where the deck has them, else the chain's.
     """
 
     def __init__(self, names, vdd, offsets_mv, seed=5, clears=True, tso_stuck=None, dout_stuck=None,
-                 sae_delay=SAE_DELAY, decision_delay=DECISION_DELAY, hysteresis_mv=0.0):
+                 sae_delay=SAE_DELAY, decision_delay=DECISION_DELAY, hysteresis_mv=0.0, enable_stuck=None):
         self.names = names
         self.vdd = vdd
         self.offsets_mv = offsets_mv
@@ -46,6 +47,7 @@ class FakeChip:
         self.sae_delay = sae_delay
         self.decision_delay = decision_delay
         self.hysteresis_mv = hysteresis_mv
+        self.enable_stuck = enable_stuck  # (chain index, bit) of a gate enable stuck in the chain
         self.calls = []
         self.options = []
         self.falls = {node: [] for node in names.dout}
@@ -59,11 +61,13 @@ class FakeChip:
 
     def load_text(self, text):
         self.vectors = deck_vectors(text)
-        missing = set(self.names.sources()) - set(self.vectors)
+        chain = set(self.names.chain_sources())
+        wanted = chain if chain <= set(self.vectors) else set(self.names.sources())
+        missing = wanted - set(self.vectors)
         assert not missing, f"deck has no PWL for {missing}"
 
-    def use(self, stimulus):
-        self.vectors = {source: parse_pwl(stimulus.vector(source)) for source in self.names.sources()}
+    def use(self, stimulus, sources=None):
+        self.vectors = {source: parse_pwl(stimulus.vector(source)) for source in (sources or stimulus.corners)}
 
     def alter_vector(self, source, parameter, words):
         assert parameter == "pwl" and source in self.vectors
@@ -120,11 +124,13 @@ class FakeChip:
         assert stop_s > self.time
         names = self.names
         events = [(at, "clear") for at in self.falling(names.test_en, self.time, stop_s)]
-        if not self.started and not self.high(names.test_en, 0.0):
+        if not self.started and names.test_en in self.vectors and not self.high(names.test_en, 0.0):
             events.append((0.0, "clear"))
-        events += [(at, "shift") for at in self.rising(names.tclk, self.time, stop_s)]
+        if names.tclk in self.vectors:
+            events += [(at, "shift") for at in self.rising(names.tclk, self.time, stop_s)]
         delay = self.decision_delay
-        events += [(at + delay, "decide") for at in self.rising(names.clk, self.time - delay, stop_s - delay)]
+        if names.clk in self.vectors:
+            events += [(at + delay, "decide") for at in self.rising(names.clk, self.time - delay, stop_s - delay)]
         for at, kind in sorted(events):
             if kind == "clear" and self.clears:
                 self.chain = [0] * 24
@@ -140,16 +146,25 @@ class FakeChip:
         self.started = True
 
     def falling(self, source, start, stop):
-        corners = self.vectors[source]
+        corners = self.vectors.get(source, [])
         return [t0 + (t1 - t0) * (v0 - self.vdd / 2) / (v0 - v1)
                 for (t0, v0), (t1, v1) in zip(corners, corners[1:])
                 if v0 > self.vdd / 2 >= v1 and start < t0 + (t1 - t0) * (v0 - self.vdd / 2) / (v0 - v1) <= stop]
 
+    def enabled(self, index, at):
+        """Gate enable of chain bit index: the read deck's source, else the chain behind its gates."""
+        source = self.names.enables[index]
+        if source in self.vectors:
+            return self.high(source, at)
+        if self.enable_stuck and self.enable_stuck[0] == index:
+            return bool(self.enable_stuck[1])
+        gates = self.high(self.names.test_en, at) and not self.high(self.names.tclk, at)
+        return gates and bool(self.chain[index])
+
     def decide(self, k, at):
         names = self.names
-        gates = self.high(names.test_en, at) and not self.high(names.tclk, at)
-        cut = gates and self.chain[CUT_FIRST + k]
-        inject = gates and self.chain[INJ_FIRST + k]
+        cut = self.enabled(CUT_FIRST + k, at)
+        inject = self.enabled(INJ_FIRST + k, at)
         if cut and inject:
             dv = self.level(names.test_in_p, at) - self.level(names.test_in_n, at)
         elif not cut and not inject:
@@ -165,6 +180,10 @@ class FakeChip:
         for node in nodes:
             if node == self.names.tso:
                 bit = self.chain[-1] if self.tso_stuck is None else self.tso_stuck
+            elif node in self.names.chain_outputs()[:-1]:
+                bit = int(self.enabled(self.names.chain_outputs().index(node), self.time))
+            elif node == self.names.chain_outputs()[-1]:
+                bit = int(not any(self.enabled(index, self.time) for index in range(16)))
             elif node == self.names.sae:
                 bit = int(self.high(self.names.clk, self.time - self.sae_delay))
             else:

@@ -3,8 +3,6 @@ Procedure bench template for the command bench tests
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/kr_macro.spice
 vclk clk_pin 0 pwl($STIMULUS)
-vtclk tclk_pin 0 pwl($STIMULUS)
-vtsi tsi_pin 0 pwl($STIMULUS)
 vtest_en test_en_pin 0 pwl($STIMULUS)
 vtest_in_p test_in_p_source 0 pwl($STIMULUS)
 rtest_in_p test_in_p_source test_in_p 50
@@ -21,6 +19,31 @@ vblb0 blb0 0 pwl($STIMULUS)
 vblb1 blb1 0 pwl($STIMULUS)
 vblb2 blb2 0 pwl($STIMULUS)
 vblb3 blb3 0 pwl($STIMULUS)
-.save v(tso) v(sae)
+vobs0 obs0 0 pwl($STIMULUS)
+vobs1 obs1 0 pwl($STIMULUS)
+vobs2 obs2 0 pwl($STIMULUS)
+vobs3 obs3 0 pwl($STIMULUS)
+vobs4 obs4 0 pwl($STIMULUS)
+vobs5 obs5 0 pwl($STIMULUS)
+vobs6 obs6 0 pwl($STIMULUS)
+vobs7 obs7 0 pwl($STIMULUS)
+vobs8 obs8 0 pwl($STIMULUS)
+vobs9 obs9 0 pwl($STIMULUS)
+vobs10 obs10 0 pwl($STIMULUS)
+vobs11 obs11 0 pwl($STIMULUS)
+vobs12 obs12 0 pwl($STIMULUS)
+vobs13 obs13 0 pwl($STIMULUS)
+vobs14 obs14 0 pwl($STIMULUS)
+vobs15 obs15 0 pwl($STIMULUS)
+vcut0 cut0 0 pwl($STIMULUS)
+vcut1 cut1 0 pwl($STIMULUS)
+vcut2 cut2 0 pwl($STIMULUS)
+vcut3 cut3 0 pwl($STIMULUS)
+vinj0 inj0 0 pwl($STIMULUS)
+vinj1 inj1 0 pwl($STIMULUS)
+vinj2 inj2 0 pwl($STIMULUS)
+vinj3 inj3 0 pwl($STIMULUS)
+vpark park 0 pwl($STIMULUS)
+.save v(sae)
 .tran 10n 20u
 .end

@@ -36,7 +36,7 @@ The test port follows the mixed-mode built-in self-test structure of Wurtz (Buil
      v TEST_OUT
 ```
 
-The blocks are hand-written SPICE subcircuits in `spice/`. The sense slice is also drawn, by the gdstk script `layout/kr_sense_slice.py` (`make layout`), and every bench of `signoff/kilrow.toml` simulates its extracted netlist. The drawing is below (`make layout-picture`). The logic is SystemVerilog in `rtl/`. `flow/kr_logic_flow.py` takes it through the kit's stock OpenROAD flow for sky130hd, timed at the slow and fast corners with a 5 % derate, and every bench that holds the logic simulates the routed netlist as the kit's cell netlists, with each routed net's capacitance lumped to VSS. The offset procedure's deck alone takes the synthesised test chain. The ports are those of the macro's interface, except that the core supply enters on four pins (VDD_ARRAY, VDD_PERIPHERY, VDD_SENSE, VDD_LOGIC) that are joined in the supply ring, so that a testbench can split the read energy by block.
+The blocks are hand-written SPICE subcircuits in `spice/`. The sense slice is also drawn, by the gdstk script `layout/kr_sense_slice.py` (`make layout`), and every bench of `signoff/kilrow.toml` simulates its extracted netlist. The drawing is below (`make layout-picture`). The logic is SystemVerilog in `rtl/`. `flow/kr_logic_flow.py` takes it through the kit's stock OpenROAD flow for sky130hd, timed at the slow and fast corners with a 5 % derate, and every bench that holds the logic simulates the routed netlist as the kit's cell netlists, with each routed net's capacitance lumped to VSS. The offset procedure's chain deck alone takes the synthesised test chain, and its read deck drives the gate enables from sources that the chain deck checks. The ports are those of the macro's interface, except that the core supply enters on four pins (VDD_ARRAY, VDD_PERIPHERY, VDD_SENSE, VDD_LOGIC) that are joined in the supply ring, so that a testbench can split the read energy by block.
 
 ![sense slice layout](doc/kr_sense_slice.png)
 
