@@ -1318,3 +1318,30 @@ is the whole command at that corner.
   18.2 mV on transistors, so model_agreement fails at 99.8 %, and
   6.53e-7 per read (``build/runs/model/fault_model_tt``, run before the
   offset search moved into one transient).
+- For CI on two cores the model bench's decks were cut to about half the
+  CPU a corner, 156.0 to 80.1 s at tt and 158.9 to 83.9 s at ss_cold
+  (``signoff sim signoff/kilrow.toml model``, ``build/runs/h3/base_tt``
+  and ``base_ss`` before, ``final2_tt`` and ``final2_ss`` after). The
+  offset search takes KLU and truncation-error step control (trtol 0.2,
+  at most 50 ps) in place of a fixed 10 ps step, 2,097 time points in
+  place of 5,830. Its offsets then match fixed 5 ps and 2.5 ps steps,
+  where the 10 ps step had left one sample 0.125 mV away at tt (10.562
+  against 10.437 mV) and one 0.5 mV away at fs_cold. The timing and
+  column decks keep their 10 ps step, with CLK rising at 0.5 ns in place of
+  2 ns and the timing deck ending at 5.5 ns, and their figures are
+  unchanged. The other decks keep the default solver, because KLU sent
+  their operating points into gmin stepping at some corners and does not
+  run .noise. At tt the offset sigma went from 5.149 to 5.124 mV and the
+  log10 error rate from -580.3 to -583.7. At ss_cold only the last digit
+  of the log10 rate moved. Rejected: trtol 1 with a 50 ps limit, a fixed
+  20 ps step and a 100 ps limit, which moved offsets by 0.125 to 0.9 mV.
+- Open: at ss_cold every slice of the offset search reads 0 at its first
+  decision with 0 mV at its input, and every slice whose offset lies below
+  0.0625 mV ends at exactly +0.062 mV (samples 0, 3, 4 and 6 at ss_cold,
+  3, 4 and 6 at fs_cold, in the runs above). The cold corners' offset
+  sigma is then likely too low. The first SAE pulse at 1 ns may come
+  before the slices have settled. This was read from the session logs and
+  is not yet tested.
+- Open: the read charge is integrated from t = 0, so it counts the cell's
+  current before CLK rises. It moved q_read by 0.002 fC at ff_hot when CLK
+  moved to 0.5 ns, and nothing at tt or ss_cold at the printed precision.

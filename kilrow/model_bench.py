@@ -25,8 +25,9 @@ LEAKING_CELLS = ROWS - 1
 STORED = {3: 0, 7: 1, 11: 0, 15: 1}
 READ_LINE = {0: "bl", 1: "blb"}
 LEAK_LINE = {0: "blb", 1: "bl"}
-CLOCK_RISE_S = 2e-9
-READ_STOP_S = 9e-9
+CLOCK_RISE_S = 0.5e-9  # the read path has settled from its initial conditions by then
+TIMING_STOP_S = 5.5e-9  # nothing is measured after SAE has risen
+READ_STOP_S = 7.5e-9
 SAMPLES = 8
 SAMPLE_SEED = 7
 SEARCH_STEPS = 9
@@ -34,6 +35,8 @@ SEARCH_FIRST_STEP_V = 16e-3
 SEARCH_PERIOD_S = 6.5e-9  # one decision a period, in one transient
 SEARCH_SAE_S = 1e-9
 SEARCH_SAE_HIGH_S = 2.4e-9
+SEARCH_MAX_STEP_S = 50e-12
+SEARCH_TRTOL = 0.2
 COMMON_MODE_DROP_V = 0.05  # offsets are taken near the precharge level, as the tester does
 NOISE_INPUT_V = 10e-3
 SWEEP_FACTORS = [round(0.3 + 0.1 * k, 1) for k in range(18)]
@@ -100,9 +103,12 @@ def echo(names):
     return [f'echo "result {name} = $&{name}"' for name in names]
 
 
-def header(title, environment):
-    return [title, f".include {environment['SIGNOFF_HEADER']}", f".include {environment['SIGNOFF_NETLIST']}",
-            f".include {Path.cwd() / 'spice/kr_array.spice'}", "vdd vdd 0 {vdd}", ""]
+def header(title, environment, klu=False):
+    # KLU is used for the offset search only. It sent the operating points of the other transients
+    # into gmin stepping at some corners, which cost more than it saved, and it breaks .noise.
+    return [title, *([".option klu"] if klu else []), f".include {environment['SIGNOFF_HEADER']}",
+            f".include {environment['SIGNOFF_NETLIST']}", f".include {Path.cwd() / 'spice/kr_array.spice'}",
+            "vdd vdd 0 {vdd}", ""]
 
 
 # BIT CELL
@@ -256,14 +262,14 @@ def timing_deck(environment):
     lines = read_path(environment, "Kilrow model: read timing", with_mux=False)
     names = ["t_wl_rise", "t_wl_fall", "t_sae", "t_pch_off", "wl_peak"]
     half = "{vdd/2}"
-    lines += ["", f".tran 10p {READ_STOP_S:.4g}", ".save v(wl15) v(sae) v(pch_b) v(wl_en) v(clk)",
+    lines += ["", f".tran 10p {TIMING_STOP_S:.4g}", ".save v(wl15) v(sae) v(pch_b) v(wl_en) v(clk)",
               ".csparam half=" + half,
               ".control", "set num_threads=1", "run",
               f"meas tran t_wl_rise when v(wl15)=half rise=1 td={CLOCK_RISE_S:.4g}",
               f"meas tran t_wl_fall when v(wl15)=half fall=1 td={CLOCK_RISE_S:.4g}",
               f"meas tran t_sae when v(sae)=half rise=1 td={CLOCK_RISE_S:.4g}",
               f"meas tran t_pch_off when v(pch_b)=half rise=1 td={CLOCK_RISE_S - 0.5e-9:.4g}",
-              f"meas tran wl_peak max v(wl15) from={CLOCK_RISE_S:.4g} to={READ_STOP_S:.4g}",
+              f"meas tran wl_peak max v(wl15) from={CLOCK_RISE_S:.4g} to={TIMING_STOP_S:.4g}",
               "wrdata timing_waves.txt v(clk) v(wl_en) v(wl15) v(pch_b) v(sae)",
               *echo(names), ".endc", ".end", ""]
     return "\n".join(lines), names
@@ -303,7 +309,7 @@ def offset_deck(environment, c_line, samples=SAMPLES):
     Each data line is held through 1 kOhm with the column's capacitance on it, and the cut gates
     open with SAE, so each slice decides on held charge as in a read.
     """
-    lines = header("Kilrow model: sense slice offset samples", environment)
+    lines = header("Kilrow model: sense slice offset samples", environment, klu=True)
     # The corner's header leaves mismatch off. These samples turn it on with a fixed seed of their own.
     lines += [".param MC_MM_SWITCH=1", f".option seed={SAMPLE_SEED}", ".param cm={vdd-" + f"{COMMON_MODE_DROP_V}" + "}"]
     lines += mission_pins()
@@ -320,7 +326,12 @@ def offset_deck(environment, c_line, samples=SAMPLES):
                   f"test_off bus sae{k // 4} dout{k} vdd 0 kr_sense_slice", latch_levels(f"xslice{k}"),
                   f"xload{k} dout{k} 0 0 vdd vdd dout{k}_load sky130_fd_sc_hd__buf_2"]
     saved = " ".join(f"v(dout{k})" for k in range(samples))
-    lines += ["", f".tran 10p {(SEARCH_STEPS + 1) * SEARCH_PERIOD_S:.4g}", f".save {saved}", ".end", ""]
+    # The step follows a tight truncation-error limit rather than a fixed 10 ps, which takes a third
+    # of the time points. The offsets match those of a fixed 5 ps or 2.5 ps step, where the fixed
+    # 10 ps step left one sample 0.125 mV away at tt and 0.5 mV away at fs_cold.
+    stop = (SEARCH_STEPS + 1) * SEARCH_PERIOD_S
+    lines += ["", f".option trtol={SEARCH_TRTOL}", f".tran 10p {stop:.4g} 0 {SEARCH_MAX_STEP_S:.4g}",
+              f".save {saved}", ".end", ""]
     return "\n".join(lines)
 
 

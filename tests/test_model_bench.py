@@ -67,6 +67,17 @@ def test_bad_spectrum_fails(case):
         model_bench.noise_sigma(CASES / case, 0.32e-9)
 
 
+# SOLVER
+def test_klu_only_in_the_offset_search():
+    environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    assert ".option klu" in model_bench.offset_deck(environment, 56e-15).splitlines()
+    decks = [model_bench.cell_deck(environment, 1.8), model_bench.capacitance_deck(environment),
+             model_bench.timing_deck(environment), model_bench.column_read_deck(environment),
+             model_bench.noise_deck(environment, 56e-15), model_bench.integration_deck(environment, 56e-15)]
+    for text, _ in decks:
+        assert ".option klu" not in text.splitlines()
+
+
 # WORST CASES
 def test_worse_data_value_in_either_order():
     assert model_bench.worse_of_values({0: 3.0, 1: 5.0}) == (1, 5.0)
