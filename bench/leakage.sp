@@ -112,6 +112,10 @@ vdefect defect_gate_node 0 dc 0
 .ic v(xmacro.xarray.xc15_8.q)=0 v(xmacro.xarray.xc15_8.qb)={vdd} v(xmacro.xarray.xc15_9.q)=0 v(xmacro.xarray.xc15_9.qb)={vdd} v(xmacro.xarray.xc15_10.q)=0 v(xmacro.xarray.xc15_10.qb)={vdd} v(xmacro.xarray.xc15_11.q)=0 v(xmacro.xarray.xc15_11.qb)={vdd}
 .ic v(xmacro.xarray.xc15_12.q)=0 v(xmacro.xarray.xc15_12.qb)={vdd} v(xmacro.xarray.xc15_13.q)=0 v(xmacro.xarray.xc15_13.qb)={vdd} v(xmacro.xarray.xc15_14.q)=0 v(xmacro.xarray.xc15_14.qb)={vdd} v(xmacro.xarray.xc15_15.q)=0 v(xmacro.xarray.xc15_15.qb)={vdd}
 
+* KLU gives the figures of the default solver in less time. The step limit
+* stays at 2 ns, because 10 ns steps leave trapezoidal ringing of about
+* 170 nA on the TEST_IN currents.
+.option klu
 .tran 2n 2550n
 .save v(tso) v(xmacro.cut3) v(xmacro.inj2) v(xmacro.inj3) v(xmacro.bl15) v(xmacro.blb15)
 + v(test_in_p) v(test_in_n) i(vtest_in_p) i(vtest_in_n)

@@ -119,6 +119,10 @@ ctso tso 0 10f
 .ic v(xmacro.xarray.xc15_8.q)=0 v(xmacro.xarray.xc15_8.qb)={vdd} v(xmacro.xarray.xc15_9.q)=0 v(xmacro.xarray.xc15_9.qb)={vdd} v(xmacro.xarray.xc15_10.q)=0 v(xmacro.xarray.xc15_10.qb)={vdd} v(xmacro.xarray.xc15_11.q)={vdd} v(xmacro.xarray.xc15_11.qb)=0
 .ic v(xmacro.xarray.xc15_12.q)=0 v(xmacro.xarray.xc15_12.qb)={vdd} v(xmacro.xarray.xc15_13.q)=0 v(xmacro.xarray.xc15_13.qb)={vdd} v(xmacro.xarray.xc15_14.q)=0 v(xmacro.xarray.xc15_14.qb)={vdd} v(xmacro.xarray.xc15_15.q)=0 v(xmacro.xarray.xc15_15.qb)={vdd}
 
+* KLU gives the figures of the default solver in less time. The step limit
+* stays at 2 ns, because coarser steps leave trapezoidal ringing of 15 uV and
+* more on the floating DL1.
+.option klu
 .tran 2n 5860n
 .save v(clk) v(tclk) v(tso) v(test_out) v(xmacro.bus) v(xmacro.dl0) v(xmacro.dl1) v(xmacro.dlb1)
 + v(xmacro.sae) v(dout0) v(dout1) v(dout2) v(dout3) v(xmacro.obs4) v(xmacro.inj1) v(xmacro.cut1)

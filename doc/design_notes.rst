@@ -565,6 +565,25 @@ Simulation time
   grows faster than the device count (600 nfet_01v8 alone took 7 s), so
   the benches keep their decks small where the specification allows and
   put no more in the macro deck than the whole circuit needs.
+- The observe and leakage decks take KLU and keep their 2 ns step limit.
+  Observe at tt with 3 samples took 2254 s of CPU for its four runs before
+  and 1268 s after (``signoff sim signoff/kilrow.toml observe --corner tt
+  --samples 3 -j 2``, ``build/runs/h1/obs_base`` and ``obs_new``), and
+  leakage at ff_hot 463 s before and 307 s after (``leak_base`` and
+  ``leak_new``). Every leakage figure is unchanged (ratio 36.115). The
+  observe rows moved by 0.7 uV at most (tracking worst 0.18695 to
+  0.18622 mV, disturbance worst 0.091 mV in both). Sample 1's DL1 levels
+  after the read moved by 1.5 mV, against 7.3 mV between the deck and a
+  reltol 1e-4 copy at tt, so the absolute read levels of this deck hold
+  to a few mV while the differences that the rows use hold to about 10 uV
+  (scratch).
+- Dropped on the same decks: a 10 ns step limit (trapezoidal ringing of
+  0.18 mV from point to point on the floating DL1 and about 170 nA on the
+  TEST_IN currents), 3 to 5 ns limits (15 to 30 uV on DL1 against 1.4 uV
+  at 2 ns), device bypass (DL1 droop from 2.35 to 1.58 mV), Gear at 10 ns
+  (more time points) and minbreak 0.15 ns (2 % fewer iterations). The
+  chain's TCLK pulses take about 2,500 of an observe run's 6,060 time
+  points, because each PWL corner restarts the step.
 
 Drawn slice
 -----------
