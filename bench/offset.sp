@@ -86,11 +86,10 @@ vrwe rwe 0 0
 xtiming clk rwe sae pch_b wl_en wde vdd 0 kr_timing
 
 * STEP WINDOW
-* The strobe drives nothing. Its corners, repeated every cycle, are the
-* edges of the step window 1.5 to 6.5 ns after CLK rises, so the stops
-* there land on breakpoints.
-vstrobe strobe 0 pwl(0 0 11.5n 0 16.5n 0 20n 0) r=0
-rstrobe strobe 0 1k
+* The search tightens its tolerances from 1.5 to 4 ns after CLK rises. SAE
+* crosses half VDD about 1.9 ns after CLK and DOUT switches by about 3.6 ns,
+* which the second warm-up read checks.
+.csparam wopen=1.5n wclose=4n
 
 * SLICES
 * Mission mode: cut gates on until SAE, inject gates off, VBN low so the

@@ -1,6 +1,7 @@
 .save v(sae) v(dout)
 * KLU gives the same decisions as the default solver here, in less time.
-.option klu
+* Device bypass, with abstol at 0.1 nA, cuts the time of each point.
+.option klu abstol=1e-10 bypass=1
 .tran 10n 400n
 
 .control
@@ -10,7 +11,8 @@ set num_threads=1
 * Read k has its level edge at 20k + 1 ns and CLK rising at 20k + 10 ns, and
 * DOUT is taken at 20k + 19 ns. Two warm-up reads at +60 and -60 mV come
 * first, because the first read after the operating point decides apart
-* from later ones, then the 13 halvings and four repeat reads at 1 mV.
+* from later ones, then the 13 halvings and four repeat reads at 1 mV. The
+* deck sets the step window (wopen, wclose).
 let reads = 19
 let halvings = 13
 let half = vector(reads) * 0
@@ -19,8 +21,6 @@ let hi = 0.064
 let offset = 0
 let faults = 0
 let misses = 0
-let wopen = 1.5n
-let wclose = 6.5n
 let halfvdd = vddc / 2
 let side = 1
 * the two saved vectors are debug entries 1 and 2, so stops count from 3
@@ -74,13 +74,16 @@ while k < reads
   alter @vblb[pwl] = [ $cornern ]
 
   * READ
-  * Tolerances are tight from just before SAE until DOUT is latched. Each
-  * stop is deleted once met, because a condition on time stays true. The
-  * window stops sit 1 ps ahead of the strobe corners and must land within
-  * 2 ps. DOUT may be taken up to 1 ns late, before CLK falls.
+  * Tolerances are tight from just before SAE until DOUT has switched. Each
+  * stop is deleted once met, because a condition on time stays true. Each
+  * stop lands on its own breakpoint, and no source corner is placed beside
+  * one, because two breakpoints 1 ps apart restart the step from 0.1 ps.
+  * ngspice now and then steps past a stop's breakpoint, so the window must
+  * open within 2 ps but may close up to 1 ns late, and DOUT may be taken up
+  * to 1 ns late, before CLK falls.
   let rise = 20n * k + 10n
-  let topen = rise + wopen - 1p
-  let tclose = rise + wclose - 1p
+  let topen = rise + wopen
+  let tclose = rise + wclose
   let tsample = rise + 9n
   stop when time ge $&topen
   if k = 0
@@ -90,21 +93,20 @@ while k < reads
   end
   let stopnumber = stopnumber + 1
   delete $&stopnumber
-  let late = time[length(time)-1] - topen
+  let opened = time[length(time)-1] - topen
   option reltol=1e-4
   stop when time ge $&tclose
   resume
   let stopnumber = stopnumber + 1
   delete $&stopnumber
-  if time[length(time)-1] - tclose > late
-    let late = time[length(time)-1] - tclose
-  end
+  let closed = time[length(time)-1] - tclose
   option reltol=1e-3
   stop when time ge $&tsample
   resume
   let stopnumber = stopnumber + 1
   delete $&stopnumber
-  if late > 2p | time[length(time)-1] - tsample > 1n
+  let sampled = time[length(time)-1] - tsample
+  if opened > 2p | closed > 1n | sampled > 1n
     echo "read $&k: a stop landed late"
     let faults = faults + 1
     break

@@ -30,11 +30,10 @@ vsae sae_source 0 pulse(0 {vdd} 12.9n 100p 100p 6.9n 20n)
 xsae sae_source 0 0 vdd vdd sae sky130_fd_sc_hd__buf_4
 
 * STEP WINDOW
-* The strobe drives nothing. Its corners, repeated every cycle, are the
-* edges of the step window 1.5 to 6.5 ns after CLK rises, so the stops
-* there land on breakpoints.
-vstrobe strobe 0 pwl(0 0 11.5n 0 16.5n 0 20n 0) r=0
-rstrobe strobe 0 1k
+* The search tightens its tolerances from 2.5 to 5 ns after the bench clock
+* rises. SAE crosses half VDD about 3.1 ns after the clock and DOUT switches
+* by about 4.65 ns, which the second warm-up read checks.
+.csparam wopen=2.5n wclose=5n
 
 * SLICES
 * Mission mode: cut gates on until SAE, inject gates off, VBN low so the

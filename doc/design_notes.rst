@@ -392,6 +392,15 @@ runs beside them, so CPU figures compare only within one batch.
   ``build/runs/proc_c``), with more runs beside them than in
   ``build/runs/proc_b``. The same deck's CPU time moves by a quarter with
   the load of this machine, so the aim is judged on the two-core CI run.
+- The offset benches took the same kind of change for CI on two cores:
+  device bypass with abstol 1e-10, level edges as CLK finishes falling,
+  and a step window of 1.5 to 4 ns after CLK rises (2.5 to 5 ns after the
+  bench clock in the analog configuration) whose stops land on their own
+  breakpoints, in place of a strobe source. Over 40 samples the offset
+  bench gave 6.05 mV sigma and a mean of +0.29 mV, and the analog
+  configuration 5.74 mV and +0.40 mV, both with no repeat miss
+  (``signoff sim ... offset --corner tt``, ``build/runs/h2/final40`` and
+  ``final40_slice``).
 
 Energy
 ------
