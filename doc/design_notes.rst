@@ -393,14 +393,23 @@ runs beside them, so CPU figures compare only within one batch.
   ``build/runs/proc_b``. The same deck's CPU time moves by a quarter with
   the load of this machine, so the aim is judged on the two-core CI run.
 - The offset benches took the same kind of change for CI on two cores:
-  device bypass with abstol 1e-10, level edges as CLK finishes falling,
-  and a step window of 1.5 to 4 ns after CLK rises (2.5 to 5 ns after the
-  bench clock in the analog configuration) whose stops land on their own
-  breakpoints, in place of a strobe source. Over 40 samples the offset
-  bench gave 6.05 mV sigma and a mean of +0.29 mV, and the analog
-  configuration 5.74 mV and +0.40 mV, both with no repeat miss
-  (``signoff sim ... offset --corner tt``, ``build/runs/h2/final40`` and
-  ``final40_slice``).
+  device bypass with abstol 1e-10, and a step window of 1.5 to 4 ns after
+  CLK rises (2.5 to 5 ns after the bench clock in the analog
+  configuration) whose stops land on their own breakpoints in place of a
+  strobe source. Level edges stay 1 ns after CLK falls, because moving
+  them to the CLK edge shifted SAE of the read path by up to 0.11 ns on one
+  sample. Run beside copies of the old decks, a sample took 27.1 s of CPU
+  against 39.4 s on the read path and 12.5 s against 18.1 s on the slice
+  (40 samples each). The offset bench gave 6.05 mV sigma (6.05 before) and
+  the analog configuration 5.74 mV (5.73), with no repeat miss. Single
+  offsets moved by up to 0.14 mV (rms 0.04 mV), about as far as the old
+  decks lie from reltol 1e-5 in the window (up to 0.11 mV), and closing
+  the window at 6.5 ns changed no offset in eight samples of each
+  (``signoff sim signoff/kilrow.toml offset --corner tt``,
+  ``build/runs/h2/final40``, and the same for
+  ``signoff/kr_sense_slice.toml`` in ``final40_slice``). ngspice stepped
+  past 2 of about 900 window-close stops (21 and 118 ps late), so a close
+  may land up to 1 ns late while an opening must land within 2 ps.
 
 Energy
 ------
