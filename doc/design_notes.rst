@@ -392,6 +392,16 @@ runs beside them, so CPU figures compare only within one batch.
   ``build/runs/proc_c``), with more runs beside them than in
   ``build/runs/proc_b``. The same deck's CPU time moves by a quarter with
   the load of this machine, so the aim is judged on the two-core CI run.
+- In the two-core ``.ci/run`` of 9146194, sample 15 stopped in its second
+  warm-up read: the window's opening stop landed at 31.601 ns, 101 ps
+  after its strobe corner, against 20 ps allowed. ngspice stepped past
+  both the strobe corner and the stop's own breakpoint, as it did for 2 of
+  about 900 window closes in the offset bench. The other 19 samples gave
+  err_mv 0.30 to 2.45 mV in 202 to 272 s of cpu_s. Fix: the opening may
+  land up to 150 ps late, half the 0.3 ns by which the warm-up requires
+  SAE to follow the opening, so the window still opens before SAE rises.
+  The bench then ran sample 15 to its end with err_mv 0.86 (scratch, the
+  same header and cells, 197.5 s of cpu_s beside the CI run).
 - The offset benches took the same kind of change for CI on two cores:
   device bypass with abstol 1e-10, and a step window of 1.5 to 4 ns after
   CLK rises (2.5 to 5 ns after the bench clock in the analog

@@ -10,7 +10,7 @@ INJ_FIRST = 20  # chain index of INJ[0]
 AMPLIFIERS = 4
 WARM_UP_MV = 60.0
 EDGE_GAP_PS = 1000  # DOUT and TSO are read at least this long before the next edge, so a stop may land that late
-WINDOW_LATE_PS = 20  # the window opens at most this long after its strobe corner
+WINDOW_LATE_PS = 150  # the window opens at most this long after its strobe corner, half of window_lead_ns
 
 READ = "read"
 SHIFT = "shift"
@@ -343,6 +343,8 @@ class Procedure(Sequencer):
         if not names.edge_ns < opens < closes <= names.sample_ns <= names.period_ns / 2 - EDGE_GAP_PS / 1000:
             raise ProcedureError(f"step window {names.window_ns} ns must close before DOUT is read at {names.sample_ns} ns, "
                                  f"inside the CLK high phase")
+        if ps(names.window_lead_ns) < 2 * WINDOW_LATE_PS:
+            raise ProcedureError(f"a window opening up to {WINDOW_LATE_PS} ps late needs an SAE lead of twice that")
         if not names.edge_ns <= names.level_delay_ns < names.period_ns / 2 - names.edge_ns:
             raise ProcedureError(f"level edges at {names.level_delay_ns} ns must fall inside the CLK low phase")
         self.amplifiers = tuple(amplifiers)
@@ -384,7 +386,8 @@ class Procedure(Sequencer):
             if self.stimulus.set_level(source, index, volts):
                 self.session.alter_vector(source, "pwl", self.stimulus.vector(source))
         # The window opens on a strobe corner, so its stop lands there or on the short step after
-        # it even where ngspice loses the stop's own breakpoint. A stop just ahead of the corner
+        # it. ngspice has stepped past both once, by 101 ps, so the opening may land up to half the
+        # warm-up's SAE lead late, still before SAE rises. A stop just ahead of the corner
         # would leave two breakpoints 1 ps apart, and the step control would restart from 0.1 ps.
         # The later stops have no corner and land on the first time point after their time.
         names = self.names

@@ -265,3 +265,5 @@ def test_sample_outside_the_high_phase_is_refused():
         Procedure(FakeChip(NAMES, VDD, OFFSETS), DeckNames(window_ns=(1.5, 9.5)), VDD)
     with pytest.raises(ProcedureError):
         Procedure(FakeChip(NAMES, VDD, OFFSETS), DeckNames(window_ns=(0.05, 6.5)), VDD)
+    with pytest.raises(ProcedureError, match="SAE lead"):
+        Procedure(FakeChip(NAMES, VDD, OFFSETS), DeckNames(window_lead_ns=0.2), VDD)
