@@ -402,6 +402,15 @@ runs beside them, so CPU figures compare only within one batch.
   SAE to follow the opening, so the window still opens before SAE rises.
   The bench then ran sample 15 to its end with err_mv 0.86 (scratch, the
   same header and cells, 197.5 s of cpu_s beside the CI run).
+- The inverted-DOUT fault (the slice's output driver on q) was moved to the
+  macro bench's function_typical row, whose run is shorter than the
+  observe bench's. In the two-core ``.ci/run`` of 9146194 the fault check
+  failed: the patched slice no longer matches its schematic, so its
+  extracted nets keep their generic names, and the macro bench's probes of
+  the slice's INP and INN find no vector. The row then gives no value
+  (the deck itself counted 48 wrong bits), and a row with no value is not
+  a row gone from pass to fail. Fix: the fault names observe_function
+  again, whose probes are nets of the macro.
 - The offset benches took the same kind of change for CI on two cores:
   device bypass with abstol 1e-10, and a step window of 1.5 to 4 ns after
   CLK rises (2.5 to 5 ns after the bench clock in the analog
