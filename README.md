@@ -101,25 +101,25 @@ and the tests (build, pytest, `signoff run` on every configuration in `signoff/`
 
 ## Bench CPU time
 
-Measured on this machine, one ngspice thread a run. Each figure names the run that made it.
+Measured on this machine, one ngspice thread a run. Each figure names the run that made it. Figures of the two-core `.ci/run` are each run's wall time from its files, with one run on each of the two cores, except the procedure's, which is the bench's own cpu_s. The CPU time of one deck moves by up to a quarter with the load of the machine.
 
 | bench | what one run is | CPU time of one run | runs in CI |
 |---|---|---|---|
-| macro | the whole macro's pattern, slice extracted | 128 to 247 s a corner, 148 s at tt (`signoff sim signoff/kilrow.toml macro -j 2`) | 5 |
-| standby | two accesses and 3 us idle, 256 full cells | 3.4 to 6.5 min a corner (`make standby-corners`) | 1 |
-| offset | four slices on kr_timing's SAE, one read path, search and repeat reads in one transient | about 26 s a sample (`make offset-300` with four jobs, 128.5 CPU minutes for 300 samples) | 40 |
-| offset, analog configuration | four drawn slices alone, SAE from a kit buffer, the same search | about 13 s a sample (`signoff sim signoff/kr_sense_slice.toml offset --corner tt -j 2`) | 40 |
-| buffer | tracking, two steps, loop gain, start-up, VDD5 before VDD | about 30 s a corner (`signoff sim signoff/kilrow.toml buffer --corner tt`) | 5 |
-| procedure | four slices, test chain, one continuous transient | 570 to 690 s a sample with four jobs (`signoff sim signoff/kilrow.toml procedure --corner tt -j 4`), 818 to 903 s in `.ci/run` of 032b033 with eight, above the 3 minute aim | 20 |
-| observe | whole macro in test mode, 2 us wait, two-point calibration | about 4.3 min (`signoff sim signoff/kilrow.toml observe --corner tt`) | 3 |
-| leakage | whole macro, two transients | 6 to 9 min | 1 |
-| decoder | sixteen wordlines in turn | about 110 s a corner (`make decoder`) | 2 |
-| cell | read and write margin of one cell | about 1 s a sample (`make cell-margin`) | 25 |
+| macro | the whole macro's pattern, slice extracted | 203 to 288 s a corner, 217 s median (two-core `.ci/run` of 9146194) | 5 |
+| standby | two accesses and 3 us idle, 256 full cells | 314 s at tt (two-core `.ci/run` of 9146194) | 1 |
+| offset | four slices on kr_timing's SAE, one read path, search and repeat reads in one transient | 19 to 37 s a sample, 28 s median (two-core `.ci/run` of 9146194) | 40 |
+| offset, analog configuration | four drawn slices alone, SAE from a kit buffer, the same search | about 12.5 s a sample beside a copy of the old deck at 18.1 s (`build/runs/h2`, design notes); the two-core run below stopped before this configuration | 40 |
+| buffer | tracking, two steps, loop gain, start-up, VDD5 before VDD | 23 to 40 s a corner (two-core `.ci/run` of 9146194) | 5 |
+| procedure | the test chain alone with its checks, then four slices in one continuous transient with the gate enables from sources | 202 to 272 s a sample (cpu_s, 19 of 20 samples in the two-core `.ci/run` of 9146194; the 20th stopped at its window check, see below), above the 3 minute aim | 20 |
+| observe | whole macro in test mode, 2 us wait, two-point calibration | 297 to 308 s (two-core `.ci/run` of 9146194) | 4 |
+| leakage | whole macro, two transients | 326 s at ff_hot (two-core `.ci/run` of 9146194) | 1 |
+| decoder | sixteen wordlines in turn | 130 to 146 s a corner (two-core `.ci/run` of 9146194) | 2 |
+| cell | read and write margin of one cell | 0.8 to 2.3 s a sample (two-core `.ci/run` of 9146194) | 25 |
 | logic | Icarus bench | 0.14 s | 1 |
-| model | cell, column capacitance, timing, 8 offset samples, .noise, integration time, and a read on transistors | 141 to 161 s a corner in `.ci/run` of 032b033 | 5 |
-| flow | the stock OpenROAD flow on two threads and the corner report | 75 s in `.ci/run` of 032b033 (139 instances); `make logic` runs it once more for the benches' netlist | 1 |
+| model | cell, column capacitance, timing, 8 offset samples, .noise, integration time, and a read on transistors | 65 to 107 s a corner (two-core `.ci/run` of 9146194) | 5 |
+| flow | the stock OpenROAD flow on two threads and the corner report | 81 s (two-core `.ci/run` of 9146194, 139 instances); `make logic` runs it once more for the benches' netlist | 1 |
 
-`.ci/run` on a clean clone of 032b033 with an empty HOME was green in 4112 s of wall time on 8 cores (69 minutes; the spec check of kilrow.toml 3267 s, its four faults 507 s, the analog configuration 94 s, 188 pytest tests passed; kilrow SIGNOFF OPEN with read_energy alone open, kr_sense_slice SIGNOFF PASS). It misses the 30 minute aim, by more than the 52 minutes of the run before, because the model and the flow were added and the procedure samples ran slower beside them. The procedure's 20 samples take about 290 CPU minutes of the 419 that the run used, so the procedure's time a sample is what would have to fall, and its attempts are in doc/design_notes.rst (Offset procedure).
+`.ci/run` on a clean clone of 9146194 with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run`), ran for 5123 s of wall time (85 minutes) and used 10061 s of CPU (167.7 minutes, user and system, children included), as the script prints. It was red. 193 pytest tests passed, and kilrow ended SIGNOFF FAIL on two items, so the analog configuration did not run. Sample 15 of the procedure stopped in a warm-up read when ngspice stepped 101 ps past a window's strobe corner, and the inverted-DOUT fault left function_typical with no value in place of a failed value. Both are fixed after that run (7f0ab99 and 0ed26e1, design notes, Offset procedure), and the two-core run has not been repeated on them. The procedure's other 19 samples took 202 to 272 s of cpu_s, above the 3 minute aim. The run before, on a clean clone of 032b033 with eight cores, was green in 4112 s and used about 419 CPU minutes.
 
 ## Layout of the repository
 
