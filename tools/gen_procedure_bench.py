@@ -40,6 +40,10 @@ def chain_pins(names):
     return lines
 
 
+def run_lines():
+    return [".tran 10n 20u", ".control", "set num_threads=1", ".endc", ".end"]
+
+
 def chain_outputs():
     return ([f"obs{i}" for i in range(16)] + [f"cut{i}" for i in range(SLICES)]
             + [f"inj{i}" for i in range(SLICES)] + ["park"])
@@ -126,12 +130,7 @@ def deck():
     lines.append(".save v(sae) " + " ".join(f"v(dout{k})" for k in range(SLICES)))
     lines.append("* KLU gives the same decisions as the default solver here, in less time.")
     lines.append(".option klu")
-    lines.append(".tran 10n 20u")
-    lines.append(".control")
-    lines.append("set num_threads=1")
-    lines.append(".endc")
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + run_lines()) + "\n"
 
 
 def chain_deck():
@@ -158,12 +157,7 @@ def chain_deck():
     lines.append(".save v(tso) " + " ".join(f"v({name})" for name in chain_outputs()))
     lines.append("* Only logic levels are read here, so static devices may be bypassed.")
     lines.append(".option klu abstol=1e-10 bypass=1")
-    lines.append(".tran 10n 20u")
-    lines.append(".control")
-    lines.append("set num_threads=1")
-    lines.append(".endc")
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + run_lines()) + "\n"
 
 
 if __name__ == "__main__":
