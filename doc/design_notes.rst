@@ -411,6 +411,16 @@ runs beside them, so CPU figures compare only within one batch.
   (the deck itself counted 48 wrong bits), and a row with no value is not
   a row gone from pass to fail. Fix: the fault names observe_function
   again, whose probes are nets of the macro.
+- Two checks of the procedure are looser than before this work, and both
+  stay open. The warm-up used to require the last DOUT edge 0.2 ns before
+  the tight window closed, and now only before DOUT is read at 9 ns,
+  because DOUT switches 3.5 to 4.3 ns after CLK rises and the window
+  closes at 3.5 ns. The evidence for the shorter window is scratch runs
+  with identical offsets against a window to 6.5 ns (25 bitline reads
+  here, eight samples of each offset bench), not a check in every run.
+  The window's opening may also land 150 ps late in place of 20 ps. A
+  check that the latch has split before the window closes needs its
+  internal nodes saved, and is not built.
 - The offset benches took the same kind of change for CI on two cores:
   device bypass with abstol 1e-10, and a step window of 1.5 to 4 ns after
   CLK rises (2.5 to 5 ns after the bench clock in the analog
