@@ -55,6 +55,11 @@ def find_offset(read, range_mv=RANGE_MV, halvings=HALVINGS, confirm_mv=CONFIRM_M
 
     read(dv_mv) returns DOUT for TEST_IN_P - TEST_IN_N = dv_mv. DOUT is 1 when dv_mv less the
     offset is positive, so an amplifier that needs +5 mV to flip has an offset of +5 mV.
+
+    The confirmation and repeatability reads check the noiseless simulation, where every read
+    repeats. On a chip the amplifier's input-referred noise (2.6 to 6.2 mV, estimated from .noise)
+    is larger than their 1 mV and 2 mV steps, so a good amplifier can fail them, and a
+    ConfirmationError or RepeatabilityError does not mark the amplifier as bad.
     """
     low, high = -range_mv, range_mv
     for _ in range(halvings):
