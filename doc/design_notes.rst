@@ -631,6 +631,14 @@ Simulation time
   (more time points) and minbreak 0.15 ns (2 % fewer iterations). The
   chain's TCLK pulses take about 2,500 of an observe run's 6,060 time
   points, because each PWL corner restarts the step.
+- The two-core ``.ci/run`` of daff7a5 was green but took 168 minutes and
+  325 CPU minutes, against CI's 120 minutes and 200 CPU minutes. Cause:
+  that machine ran about 1.7 to 2 times slower a core than the one of the
+  9146194 run (85 minutes, 167.7 CPU minutes), with procedure samples at
+  340 to 552 s of cpu_s against 202 to 272 s, and nothing else on the two
+  pinned cores. Fix: none yet. The budget needs the suite's CPU cut by
+  about 40 % to hold on such a machine. The procedure's 20 samples took
+  8682 s of the 19502 s (sum of their cpu_s), the largest share.
 
 Drawn slice
 -----------

@@ -57,9 +57,9 @@ def find_offset(read, range_mv=RANGE_MV, halvings=HALVINGS, confirm_mv=CONFIRM_M
     offset is positive, so an amplifier that needs +5 mV to flip has an offset of +5 mV.
 
     The confirmation and repeatability reads check the noiseless simulation, where every read
-    repeats. On a chip the amplifier's input-referred noise (2.6 to 6.2 mV, estimated from .noise)
-    is larger than their 1 mV and 2 mV steps, so a good amplifier can fail them, and a
-    ConfirmationError or RepeatabilityError does not mark the amplifier as bad.
+    repeats. On a chip the amplifier's input-referred noise, which the model bench estimates from
+    .noise, is larger than their 1 mV and 2 mV steps at every corner, so a good amplifier can fail
+    them, and a ConfirmationError or RepeatabilityError does not mark the amplifier as bad.
     """
     low, high = -range_mv, range_mv
     for _ in range(halvings):

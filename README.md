@@ -87,7 +87,7 @@ The model's stretch row is printed in log10 because every corner lies far below 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this machine. It judges the benches against the specification's rows in `signoff/kilrow.limits.toml` (kind models, the whole read path with the slice extracted) and in `signoff/kr_sense_slice.limits.toml` (kind analog, the drawn slice and quad with their DRC and LVS, and the offset of four extracted slices alone), and prints one verdict line for each. Only SIGNOFF PASS is signed off. In `.ci/run` of 032b033 the read path ended `SIGNOFF OPEN kilrow (not signed off)`, because read_energy is missed and `signoff/pending` lists it with its reason, and the analog configuration ran last and ended `SIGNOFF PASS kr_sense_slice`, so that is the last signoff line of CI. The locked row carries no record of the three attempts, so `signoff run --release` cannot pass while it is missed.
+The project needs `signoff`, the sign-off command of this machine. It judges the benches against the specification's rows in `signoff/kilrow.limits.toml` (kind models, the whole read path with the slice extracted) and in `signoff/kr_sense_slice.limits.toml` (kind analog, the drawn slice and quad with their DRC and LVS, and the offset of four extracted slices alone), and prints one verdict line for each. Only SIGNOFF PASS is signed off. In `.ci/run` of 032b033, and again in the two-core run of daff7a5, the read path ended `SIGNOFF OPEN kilrow (not signed off)`, because read_energy is missed and `signoff/pending` lists it with its reason, and the analog configuration ran last and ended `SIGNOFF PASS kr_sense_slice`, so that is the last signoff line of CI. The locked row carries no record of the three attempts, so `signoff run --release` cannot pass while it is missed.
 
 On a fresh machine with the kit under `$PDK_ROOT`, the main read bench runs at tt and prints its figures with
 
@@ -119,7 +119,9 @@ Measured on this machine, one ngspice thread a run. Each figure names the run th
 | model | cell, column capacitance, timing, 8 offset samples, .noise, integration time, and a read on transistors | 65 to 107 s a corner (two-core `.ci/run` of 9146194) | 5 |
 | flow | the stock OpenROAD flow on two threads and the corner report | 81 s (two-core `.ci/run` of 9146194, 139 instances); `make logic` runs it once more for the benches' netlist | 1 |
 
-`.ci/run` on a clean clone of 9146194 with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run`), ran for 5123 s of wall time (85 minutes) and used 10061 s of CPU (167.7 minutes, user and system, children included), as the script prints. It was red. 193 pytest tests passed, and kilrow ended SIGNOFF FAIL on two items, so the analog configuration did not run. Sample 15 of the procedure stopped in a warm-up read when ngspice stepped 101 ps past a window's strobe corner, and the inverted-DOUT fault left function_typical with no value in place of a failed value. Both are fixed after that run (7f0ab99 and 0ed26e1, design notes, Offset procedure), and the two-core run has not been repeated on them. The procedure's other 19 samples took 202 to 272 s of cpu_s, above the 3 minute aim. The run before, on a clean clone of 032b033 with eight cores, was green in 4112 s and used about 419 CPU minutes.
+`.ci/run` on a clean clone of 9146194 with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run`), ran for 5123 s of wall time (85 minutes) and used 10061 s of CPU (167.7 minutes, user and system, children included), as the script prints. It was red. 193 pytest tests passed, and kilrow ended SIGNOFF FAIL on two items, so the analog configuration did not run. Sample 15 of the procedure stopped in a warm-up read when ngspice stepped 101 ps past a window's strobe corner, and the inverted-DOUT fault left function_typical with no value in place of a failed value. Both are fixed after that run (7f0ab99 and 0ed26e1, design notes, Offset procedure). The procedure's other 19 samples took 202 to 272 s of cpu_s, above the 3 minute aim.
+
+`.ci/run` on a clean clone of daff7a5, the same way, passed: 193 pytest tests, kilrow `SIGNOFF OPEN` on read_energy alone with 4 of 4 faults, then `SIGNOFF PASS kr_sense_slice` as the last signoff line. All 20 procedure samples passed (err_mv 0.30 to 2.45, sample 15 at 0.86). It ran on a machine about 1.7 to 2 times slower a core than the run above (procedure samples 340 to 552 s of cpu_s, kilrow's spec 8738 s), and took 10062 s of wall time (168 minutes) and 19502 s of CPU (325.0 minutes), above CI's 120 minutes and 200 CPU minutes. The CPU budget is not met on such a machine (design notes, Simulation time). The run before, on a clean clone of 032b033 with eight cores, was green in 4112 s and used about 419 CPU minutes.
 
 ## Layout of the repository
 
