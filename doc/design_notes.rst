@@ -878,9 +878,18 @@ patched slice fails LVS in ``signoff extract``.
   diffusion edge of the flipped rn inverter. Fix: a device gap ahead of
   the latch.
 - KLayout flagged nsdm.1 and psdm.1 at the shared rails, because the two
-  rows' implants were a ring width (290 nm) apart. Fix: the row implants
-  stop 130 nm inside the ring's edge, past the 125 nm by which the
-  neighbour's ring implant reaches over.
+  rows' implants were a ring width (290 nm) apart. Fix: each row's implant
+  meets the ring's implant frame, which reaches 125 nm past both edges of
+  the ring, so the neighbour's frame ends where the row's implant starts.
+- The tap rings broke nsd.5a and psd.5a (the implant's 125 nm enclosure of
+  diffusion or tap): each ring's implant frame stopped at the ring's inner
+  edge, where the opposite implant began. Neither DRC that ``signoff
+  run`` makes reports it: the kit's KLayout deck checks the two implants
+  merged, and Magic's rule of that name is another one. Fix: the frame
+  reaches 125 nm inside the ring, in the row rings and in the pockets'
+  p-tap rings, and the implant inside starts there. Each diffusion keeps
+  at least 145 nm of its own implant. The extracted slice netlist is the
+  same, line for line, as before the fix.
 - The rail straps' via2 pads failed via2.5 (m2 enclosure of 85 nm on two
   opposite edges). Fix: the same 370 x 280 nm met2 pad as the links.
 - In the first channel order saed lay next to INP with no shield, so its
