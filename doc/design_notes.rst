@@ -887,9 +887,7 @@ patched slice fails LVS in ``signoff extract``.
   run`` makes reports it: the kit's KLayout deck checks the two implants
   merged, and Magic's rule of that name is another one. Fix: the frame
   reaches 125 nm inside the ring, in the row rings and in the pockets'
-  p-tap rings, and the implant inside starts there. Each diffusion keeps
-  at least 145 nm of its own implant. The extracted slice netlist is the
-  same, line for line, as before the fix.
+  p-tap rings, and the implant inside starts there.
 - The rail straps' via2 pads failed via2.5 (m2 enclosure of 85 nm on two
   opposite edges). Fix: the same 370 x 280 nm met2 pad as the links.
 - In the first channel order saed lay next to INP with no shield, so its

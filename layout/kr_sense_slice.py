@@ -39,6 +39,7 @@ LINK_PITCH = 700              # met3 pads 330 wide (m3.4), 300 apart (m3.2)
 RING = 290                    # tap strip, contact + 2 x 60
 RAIL = 500
 EDGE = 200                    # ring to the slice edge, so neighbours sit 400 apart
+IMPLANT = 125                 # nsd.5a, psd.5a: implant past a tap or diffusion
 
 
 def contact_rows(length):
@@ -270,7 +271,7 @@ class Row:
             box = (min(mx(inner[0]), mx(inner[2])), inner[1], max(mx(inner[0]), mx(inner[2])), inner[3])
             tap_ring(self.rect, box, "p")
             self.rect(LI, mx(inner[0] - 230), -505, mx(left + 230), -335)
-            self.rect(NSDM, box[0] + 125, box[1] + 125, box[2] - 125, box[3] - 125)
+            self.rect(NSDM, box[0] + IMPLANT, box[1] + IMPLANT, box[2] - IMPLANT, box[3] - IMPLANT)
             pockets.append((pocket_left, inner[1] - RING - 130, pocket_right, inner[3] + RING + 130))
             pocket_left = pocket_right + 1000
         deep = (deep_left, pockets[0][1] - 1030, pockets[-1][2] + 1030, pockets[0][3] + 1030)
@@ -297,13 +298,13 @@ def tap_ring(rect, inner, kind):
             rect(LI, a + 60, b + 40, c - 60, d - 40)
             for y in range(y0 + 120, y1 - 120 - CONTACT + 1, 2 * CONTACT):
                 rect(LICON, a + 60, y, a + 60 + CONTACT, y + CONTACT)
-    # The frame encloses the ring by 125 nm on both sides (nsd.5a, psd.5a), so
-    # the implant inside the ring starts 125 nm in from its inner edge.
+    # The frame encloses the ring on both sides, so the implant inside the
+    # ring starts IMPLANT in from its inner edge.
     implant = PSDM if kind == "p" else NSDM
-    rect(implant, outer[0] - 125, outer[1] - 125, outer[2] + 125, y0 + 125)
-    rect(implant, outer[0] - 125, y1 - 125, outer[2] + 125, outer[3] + 125)
-    rect(implant, outer[0] - 125, y0 + 125, x0 + 125, y1 - 125)
-    rect(implant, x1 - 125, y0 + 125, outer[2] + 125, y1 - 125)
+    rect(implant, outer[0] - IMPLANT, outer[1] - IMPLANT, outer[2] + IMPLANT, y0 + IMPLANT)
+    rect(implant, outer[0] - IMPLANT, y1 - IMPLANT, outer[2] + IMPLANT, outer[3] + IMPLANT)
+    rect(implant, outer[0] - IMPLANT, y0 + IMPLANT, x0 + IMPLANT, y1 - IMPLANT)
+    rect(implant, x1 - IMPLANT, y0 + IMPLANT, outer[2] + IMPLANT, y1 - IMPLANT)
 
 
 # CIRCUIT
@@ -865,19 +866,19 @@ def draw_tier(drawing, tier, offset, inner_left, inner_right, width, pads, rails
         ring_kind = "p" if row.well == "n" else "n"
         tap_ring(place, inner, ring_kind)
         ring_implant = PSDM if ring_kind == "p" else NSDM
-        place(ring_implant, 0, row.low - RING - 125, inner_left, row.high + RING + 125)
-        place(ring_implant, inner_right, row.low - RING - 125, width, row.high + RING + 125)
-        # The row's implant starts where the ring's frame ends, 125 nm inside
+        place(ring_implant, 0, row.low - RING - IMPLANT, inner_left, row.high + RING + IMPLANT)
+        place(ring_implant, inner_right, row.low - RING - IMPLANT, width, row.high + RING + IMPLANT)
+        # The row's implant starts where the ring's frame ends, IMPLANT inside
         # the ring, and the neighbouring tier's frame reaches no further.
         if row.well == "n":
-            place(NSDM, inner_left + 125, row.low + 125, inner_right - 125, row.high - 125)
+            place(NSDM, inner_left + IMPLANT, row.low + IMPLANT, inner_right - IMPLANT, row.high - IMPLANT)
             continue
         if row.implant_runs:
             first, last = row.implant_runs[0][0], row.implant_runs[-1][1]
             for run_start, run_stop in row.implant_runs:
-                run_start = inner_left + 125 if run_start == first else run_start - 200
-                run_stop = inner_right - 125 if run_stop == last else run_stop + 200
-                place(PSDM, run_start, row.low + 125, run_stop, row.high - 125)
+                run_start = inner_left + IMPLANT if run_start == first else run_start - 200
+                run_stop = inner_right - IMPLANT if run_stop == last else run_stop + 200
+                place(PSDM, run_start, row.low + IMPLANT, run_stop, row.high - IMPLANT)
         pockets = [shape for kind, shape in row.wells if kind == "pocket"]
         well_low, well_high = row.low - RING - 180, row.high + RING + 180
         if pockets:
